@@ -1,0 +1,52 @@
+# apptia: make runs the typical channel, make test is what CI runs
+
+VENV := build/venv
+PY := $(VENV)/bin/python
+SIGNOFF := PATH=$(abspath $(VENV))/bin:$$PATH signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup gmid typical test pytest signoff pending plots clean
+
+all: typical
+
+setup: $(VENV)/.ready
+
+$(VENV)/.ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet pytest numpy matplotlib
+	touch $@
+
+gmid: setup
+	$(PY) -m apptia.gmid --out build/gmid
+
+# typical channel: bandwidth and eye at tt
+typical: setup
+	$(SIGNOFF) sim signoff/apptia.toml ac --corner tt
+	$(SIGNOFF) sim signoff/apptia.toml eye --corner tt
+	@echo
+	@cat build/signoff/apptia.sim.ac/spec/table.md build/signoff/apptia.sim.eye/spec/table.md
+
+# datasheet plots, committed under doc/plots
+plots: typical gmid
+	$(PY) -m apptia.plots --out doc/plots
+	cp build/gmid/gmid_tt.png doc/plots/gmid_tt.png
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: gmid pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

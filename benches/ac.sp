@@ -1,0 +1,24 @@
+apptia ac: transimpedance, bandwidth, peaking and low cutoff at 0.5 mA
+.include photodiode.sp
+.include lane_load.sp
+.include ../cells/apptia_open.sp
+.include ../cells/apptia.sp
+
+vdd vdd 0 {vdd}
+vdd_load vdd_load 0 {vdd}
+ven dcl_en 0 {vdd}
+ipd 0 in dc 0.5m ac 1
+xpd in 0 photodiode
+xdut in outp outn dcl_en vdd 0 apptia
+xload outp outn vdd_load 0 lane_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+ac dec 20 1k 40g
+let zt = v(outp) - v(outn)
+wrdata ac.txt zt
+.endc
+.end

@@ -1,0 +1,239 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from apptia import measure, prbs
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+AC_FREQ = np.logspace(3, np.log10(40e9), 154)
+
+
+def write_wrdata(path, scale_name, scale, vectors):
+    """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names, columns = [scale_name], [scale]
+    for name, values in vectors.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def post(bench, folder):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "apptia.post", bench], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert all(FIGURE.match(line) for line in lines), result.stdout
+    return {FIGURE.match(line)[1]: float(FIGURE.match(line)[2]) for line in lines}
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert message in result.stderr
+
+
+def transimpedance(freq, f_pole=6e9, f_low=2e5):
+    s = 2j * np.pi * freq
+    return 1000 / (1 + s / (2 * np.pi * f_pole)) * s / (s + 2 * np.pi * f_low)
+
+
+def probe(freq, gain_dc, f_pole):
+    # Readings of a loop with Zi = 1 kOhm and Zo = 100 Ohm (see the loop tests of measure)
+    gain = gain_dc / (1 + 2j * np.pi * freq / (2 * np.pi * f_pole)) ** 2 * 1.1
+    d = 100 + (1 + gain) * 1000
+    return {"vx1": 1000 / d, "ip1": -1 / d, "vx2": 1e5 / d, "ip2": (1 + gain) * 1000 / d}
+
+
+def eye_waveform():
+    bits = prbs.prbs7(prbs.PATTERN_BITS + prbs.EXTRA_BITS)
+    times, values = [0.0], [0.05 if bits[0] else -0.05]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            centre = (k + 1.2) * prbs.BIT_TIME
+            times += [centre - 15e-12, centre + 15e-12]
+            values += [values[-1], 0.05 if bits[k] else -0.05]
+    times.append(len(bits) * prbs.BIT_TIME)
+    values.append(values[-1])
+    return np.array(times), np.array(values)
+
+
+# Good runs
+
+def test_ac(tmp_path):
+    write_wrdata(tmp_path / "ac.txt", "frequency", AC_FREQ, {"zt": transimpedance(AC_FREQ)})
+    printed = figures(post("ac", tmp_path))
+    assert list(printed) == ["zt_dbohm", "bw_ghz", "peak_db", "f_low_mhz", "peak_low_db"]
+    assert printed["zt_dbohm"] == pytest.approx(60, abs=0.01)
+    assert printed["bw_ghz"] == pytest.approx(6, rel=0.01)
+    assert printed["f_low_mhz"] == pytest.approx(0.2, rel=0.01)
+
+
+def noise_totals_text(skip=()):
+    """Lines as ngspice's print all gives them for the noise2 plot, one device each group."""
+    devices = {
+        "xcore.xm1": ("nsg13_lv_nmos", 1e-5), "xcore.xm2": ("nsg13_lv_nmos", 2e-5),
+        "xcore.xm3": ("nsg13_lv_nmos", 3e-5), "xcore.xm4": ("nsg13_lv_nmos", 1e-4),
+        "xcore.xmp2": ("nsg13_lv_pmos", 4e-5), "xcore.xr1a": ("nr1", 3e-5),
+        "xcore.xr1b": ("nr1", 3e-5), "xcore.xr1c": ("nr1", 3e-5), "xcore.xr1d": ("nr1", 3e-5),
+        "xcore.xr2": ("nr1", 7e-6), "xcore.xr3a": ("nr1", 8e-6), "xcore.xr3b": ("nr1", 8e-6),
+        "xcore.xr3c": ("nr1", 8e-6), "xcore.xr3d": ("nr1", 8e-6),
+        "xdcl.xmsink": ("nsg13_lv_nmos", 9e-5), "xrep.xq.xm1": ("nsg13_lv_nmos", 1e-6),
+        "xpa1.xm1": ("nsg13_lv_nmos", 3e-5), "xpa2.xm1": ("nsg13_lv_nmos", 4e-5),
+    }
+    lines = ["onoise_total = 2.0e-04"]
+    for path, (model, value) in devices.items():
+        if path in skip:
+            continue
+        lines.append(f"onoise_total_n.xdut.xlane.{path}.{model} = {value:e}")
+        # partial sources of the same device, which must not be counted again
+        lines.append(f"onoise_total_n.xdut.xlane.{path}.{model}_flicker = {value / 2:e}")
+        lines.append(f"onoise_total_n.xdut.xlane.{path}.{model}_body thermal noise = {value:e}")
+    return "\n".join(lines) + "\n"
+
+
+def write_noise_run(folder, skip=()):
+    noise_freq = np.logspace(3, 10, 141)
+    write_wrdata(folder / "noise.txt", "frequency", noise_freq,
+                 {"onoise_spectrum": np.full(noise_freq.size, 2e-9)})
+    write_wrdata(folder / "ac.txt", "frequency", AC_FREQ, {"zt": transimpedance(AC_FREQ)})
+    (folder / "noise_totals.txt").write_text(noise_totals_text(skip))
+
+
+def test_noise(tmp_path):
+    write_noise_run(tmp_path)
+    printed = figures(post("noise", tmp_path))
+    assert list(printed)[0] == "in_rms_ua"
+    assert printed["in_rms_ua"] == pytest.approx(2e-9 * np.sqrt(5e9) / 1000 * 1e6, rel=1e-3)
+
+    # each device total over the 1 kOhm transimpedance, in uA
+    assert printed["in_m4_ua"] == pytest.approx(0.1, rel=1e-3)
+    assert printed["in_sink_ua"] == pytest.approx(0.09, rel=1e-3)
+    assert printed["in_mp2_ua"] == pytest.approx(0.04, rel=1e-3)
+    # four equal segments add in power
+    assert printed["in_r1_ua"] == pytest.approx(0.06, rel=1e-3)
+    assert printed["in_r3_ua"] == pytest.approx(0.016, rel=1e-3)
+    assert printed["in_post_amplifier_ua"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_noise_without_totals_fails(tmp_path):
+    write_noise_run(tmp_path)
+    (tmp_path / "noise_totals.txt").unlink()
+    assert_fails(post("noise", tmp_path), "noise_totals.txt: no such file")
+
+
+def test_noise_with_a_missing_device_fails(tmp_path):
+    write_noise_run(tmp_path, skip=("xdcl.xmsink",))
+    assert_fails(post("noise", tmp_path), "no noise source matches sink")
+
+
+def test_loop(tmp_path):
+    write_wrdata(tmp_path / "loop_main.txt", "frequency", AC_FREQ, probe(AC_FREQ, 2.0, 8e9))
+    write_wrdata(tmp_path / "loop_replica.txt", "frequency", AC_FREQ, probe(AC_FREQ, 3.0, 8e9))
+    printed = figures(post("loop", tmp_path))
+    assert list(printed) == ["pm_deg", "pm_replica_deg", "f_cross_ghz", "f_cross_replica_ghz"]
+    assert printed["pm_deg"] > printed["pm_replica_deg"] > 0
+    assert printed["f_cross_ghz"] < printed["f_cross_replica_ghz"]
+
+
+def test_dcloop(tmp_path):
+    write_wrdata(tmp_path / "dcloop.txt", "frequency", AC_FREQ, probe(AC_FREQ, 1e4, 20e3))
+    printed = figures(post("dcloop", tmp_path))
+    assert list(printed) == ["pm_deg", "f_cross_mhz"]
+    assert 0.5 < printed["f_cross_mhz"] < 5
+
+
+def test_eye(tmp_path):
+    t, vd = eye_waveform()
+    write_wrdata(tmp_path / "eye.txt", "time", t, {"vd": vd})
+    printed = figures(post("eye", tmp_path))
+    assert list(printed) == ["bit_errors", "open_pct", "swing_mv", "delay_ui", "jitter_pp_ps"]
+    assert printed["bit_errors"] == 0
+    assert printed["swing_mv"] == pytest.approx(100, abs=0.01)
+
+
+def test_stuck_eye_prints_its_errors_but_no_jitter(tmp_path):
+    t, vd = eye_waveform()
+    write_wrdata(tmp_path / "eye.txt", "time", t, {"vd": vd - 0.08})
+    printed = figures(post("eye", tmp_path))
+    assert "jitter_pp_ps" not in printed
+    assert printed["bit_errors"] > 100
+
+
+# Runs that must print nothing
+
+@pytest.mark.parametrize("bench, message", [
+    ("ac", "ac.txt: no such file"),
+    ("noise", "noise.txt: no such file"),
+    ("loop", "loop_main.txt: no such file"),
+    ("dcloop", "dcloop.txt: no such file"),
+    ("eye", "eye.txt: no such file"),
+])
+def test_missing_file(tmp_path, bench, message):
+    assert_fails(post(bench, tmp_path), message)
+
+
+def test_missing_replica_file_prints_no_main_figure(tmp_path):
+    write_wrdata(tmp_path / "loop_main.txt", "frequency", AC_FREQ, probe(AC_FREQ, 2.0, 8e9))
+    assert_fails(post("loop", tmp_path), "loop_replica.txt: no such file")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_number.txt", "cannot read a number"),
+    ("empty.txt", "empty"),
+    ("nan_value.txt", "NaN"),
+])
+def test_bad_file(tmp_path, case, message):
+    shutil.copy(CASES / case, tmp_path / "ac.txt")
+    assert_fails(post("ac", tmp_path), message)
+
+
+def test_missing_column(tmp_path):
+    write_wrdata(tmp_path / "ac.txt", "frequency", AC_FREQ, {"v(outp)": transimpedance(AC_FREQ)})
+    assert_fails(post("ac", tmp_path), "no vector zt")
+
+
+def test_figure_not_found(tmp_path):
+    write_wrdata(tmp_path / "ac.txt", "frequency", AC_FREQ, {"zt": transimpedance(AC_FREQ, f_low=1e2)})
+    assert_fails(post("ac", tmp_path), "no lower cutoff")
+
+
+def test_short_transient(tmp_path):
+    t, vd = eye_waveform()
+    keep = t < 200 * prbs.BIT_TIME
+    write_wrdata(tmp_path / "eye.txt", "time", t[keep], {"vd": vd[keep]})
+    assert_fails(post("eye", tmp_path), "beyond the waveform")
+
+
+def test_no_run_folder():
+    assert_fails(post("ac", None), "SIGNOFF_DIR")
+
+
+def test_unknown_bench(tmp_path):
+    assert_fails(post("bandwidth", tmp_path), "usage")
+
+
+def test_post_matches_measure(tmp_path):
+    zt = transimpedance(AC_FREQ, 7e9, 5e5)
+    write_wrdata(tmp_path / "ac.txt", "frequency", AC_FREQ, {"zt": zt})
+    expected = measure.ac_figures(AC_FREQ, zt)
+    assert figures(post("ac", tmp_path)) == pytest.approx(expected, rel=1e-5)

@@ -1,0 +1,87 @@
+# Failure notes
+
+Each note gives what failed, why, and what fixed it.
+
+## Noise integration stopped short of 5 GHz
+
+The first noise bench swept `.noise` with `dec 20 1k 5g`. ngspice ends a decade sweep at the last grid point below the stop frequency (4.47 GHz here), so the integral to 5 GHz could not be formed and the measurement refused to print. The bench now sweeps to 5.2 GHz, whose last grid point is 5.01 GHz, and the measurement integrates to 5 GHz. ngspice's per-device totals then cover the same band.
+
+## Beta multiplier pair in nMOS
+
+The first multiplier had its weak-inversion pair on the nMOS side. An nMOS in weak inversion here has a gm/gds near 30, so the branch current moved about 30% with drain voltage. The pair moved to pMOS (gm/gds above 400 in weak inversion) over an nMOS mirror at L = 4 um in strong inversion.
+
+## Start-up detector on the multiplier's own gates
+
+A start-up detector watching the multiplier's gate nodes still conducted at ff, 1.32 V. It now watches the vbp and vbn diode nodes, which are both dead only when every line is dead.
+
+## Held-dead start-up test kicked alive by uic
+
+Holding the multiplier dead with `.ic` and `uic` also started the rppd and cap_cmim internal nodes at 0 V, and the resulting transient started the multiplier by itself. The held case uses `.ic` without `uic`, so the dead state is a consistent operating point.
+
+## Multiplier restarts by leakage at 85 C
+
+The zero-current state of a weak-inversion multiplier with K = 8 has loop gain, so at fast and 85 C junction leakage restarts it with no start-up device at all. A leak transistor on the multiplier node to hold it dead cost 9% of the current at that corner and still failed, so it was removed. A missing start-up device is therefore detectable at tt and the cold corners only, in the held case.
+
+## DC loop OTA out of headroom
+
+A current-mirror OTA left its pair 0.06 V of drain voltage at ss_hot with the outputs at 0.82 V. The OTA became a folded cascode. Its plain nMOS output mirror gave a gain of only 85 to 180 and 2 mV of systematic offset, so the mirror became a wide-swing cascode (gain 240 to 1260, 0.5 mV).
+
+## DC loop crossover too high
+
+A pair deep in weak inversion gave 3.6 to 3.9 uS and a crossover near 0.5 MHz. The pair went to W/L = 1/4 (gm/ID 22) and the integrator to 7 pF. Mirror devices at L = 16 um cost 4 degrees of margin, and the pair's gate capacitance pulled the sense filter to 3.7 MHz, so the mirror went to L = 12 um and the filter capacitor to 0.51 pF.
+
+## Post-amplifier tails in triode
+
+At the first vbt density of 25 uA/um the tails had a Vdsat of 0.22 V and sat in triode even at tt. The line runs at 3 uA/um now (Vdsat near 0.13 V). The tails carried 15 to 20% less than the mirror ratio because their Vds is lower than the diode's, so their finger counts were set from simulation.
+
+## MOS dummies for neutralisation
+
+Half-width MOS dummies as the Cgd neutralisation capacitors added junction capacitance and lowered the two-stage bandwidth from 5.01 to 4.89 GHz. Small cap_cmim took their place (5.15 GHz).
+
+## Booster loop read as T = -1
+
+The first probe runs of the booster loop gave a loop gain of -1 at every frequency. The photodiode source still carried its AC drive during the probe runs. Only the probe sources carry AC in the loop bench.
+
+## Negative input resistance near 1 MHz
+
+With unfiltered xr and vg2 levels, R2's signal current pulled vg2 along and the input showed a negative resistance near 1 MHz (A2 of -4). The level generator drives both lines through 20 kOhm into local decaps in the core.
+
+## Loop-gain step in the GHz range
+
+A 0.6 pF decap on xr left R2 without an AC ground below about 1 GHz, which moved the loop-gain step up into the signal band. The xr decap in the core is 9.6 pF, which moves the step below 10 MHz.
+
+## M4 out of saturation at ss_hot
+
+At the first vbn density of 25 uA/um, M4's Vdsat reached 0.24 V at ss_hot and its margin was -36 mV. The vbn line runs at 16 uA/um and `in` is held at 0.27 V there.
+
+## M2 out of saturation at high supply
+
+With vg2 following the supply, M2 lost 150 mV of margin at ff. vg2 is now stacked on a copy of M3's level less 0.29 V, so `in` sits under x at every corner.
+
+## Replica booster margin
+
+The replica's loop had 57 degrees at tt with its output unloaded. A quarter of the pa_stage1 input now loads its output, the wire estimates are smaller and R2 is 1.35 kOhm in both cells (61.8 degrees at tt).
+
+## Lane stuck with `in` near 0 V
+
+With wrong xr and vg2 levels, the core found a second operating point with `in` near 0 V and M1 off. The start-up bench covers a cold start, but this state is worth keeping in mind when the level generator changes.
+
+## Dark offset larger than the standing sink
+
+With 80 uA of standing sink current, the closed-loop dark offset reached 47 mV in 30 mismatch samples at tt, because the lane's dark offset is about 57 uA of input current (sigma), three times the 18 uA first estimated, and the sink cannot go below zero. The standing current is 160 uA (the replica's 40 uA), which brings the dark offset to 5.3 mV (3 sigma). The extra 80 uA flows through M1, so M4 gave up four units to keep vo where pa_stage1 needs it.
+
+## Post-amplifier too slow
+
+Two stages at 1.5 mA each gave 5.0 GHz for 10.7 dB, and the lane 5.3 GHz at tt. Shunt feedback resistors across stage 2 traded gain for bandwidth like a smaller load, because a stage gain near 1.9 is too low to form complex poles. An active feedback pair reached 8.3 GHz at 9.2 dB but pulled the output common mode to 0.74 V. What paid was cross capacitors larger than Cgd (3.6 and 4.5 times), which give each stage a negative Miller input capacitance, with 4 mA for the two stages: 6.6 GHz at 11.2 dB, and 6.1 GHz for the lane at tt. At 5.7 times Cgd the stage-2 capacitors peaked 2.5 dB at fast with high-value capacitors, so they stay at 4.5 times.
+
+## Post-amplifier sized at tt alone
+
+Sizing for tt alone gave 7.4 GHz at 9.2 dB but only 6.5 dB at ss_hot, because stage 1 runs starved there. The stages are now sized with the slow corners, at a cost of 0.7 GHz at tt.
+
+## Low-frequency peaking from the DC loop
+
+The transimpedance rose 1.8 dB above its 100 MHz value near 1.3 MHz at tt (2.4 dB at ff_cold). The DC loop's sensitivity peaked there, because the OTA's mirror pole near 4 MHz and the 5 MHz sense filter added 80 degrees of lag within a decade of the 0.33 MHz crossover. The integrator is 14 pF (crossover 0.2 MHz) and the sense filter sits at 8 MHz, which leaves 0.9 dB at tt and 1.2 dB at ff_cold. The measurement now counts peaking on both sides of 100 MHz.
+
+## Start-up bench sampled before the loop settled
+
+The first start-up bench pulsed at 40 us, but the DC loop slews its 14 pF integrator from 0 V and had not settled at ss_cold by then (93 mV of output offset). The pulse comes at 100 us.
