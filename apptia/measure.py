@@ -18,24 +18,23 @@ class MeasureError(ValueError):
 
 # Input checks
 
+def _vector(values, name, dtype):
+    array = np.asarray(values, dtype=dtype)
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return array
+
+
 def _real_array(values, name):
     if np.iscomplexobj(values):
         raise MeasureError(f"{name} is complex, a real vector is needed")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or infinite values")
-    return array
+    return _vector(values, name, float)
 
 
 def _complex_array(values, name):
-    array = np.asarray(values, dtype=complex)
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or infinite values")
-    return array
+    return _vector(values, name, complex)
 
 
 def _sweep(freq, traces, minimum_points=3):
@@ -110,21 +109,16 @@ def ac_figures(freq, zt):
     down_freq = np.concatenate(([REFERENCE_HZ], freq[below][::-1]))
     down_db = np.concatenate(([reference_db], level_db[below][::-1]))
 
-    # Upper cutoff
-    fallen = np.nonzero(up_db <= threshold)[0]
-    if fallen.size == 0:
-        raise MeasureError(f"|zt| never falls {HALF_POWER_DB:.2f} dB below its 100 MHz value "
-                           f"up to {freq[-1]:g} Hz, so there is no upper cutoff")
-    i = fallen[0]
-    f_high = _crossing_log(up_freq[i - 1], up_freq[i], up_db[i - 1], up_db[i], threshold)
+    def first_fall(walk_freq, walk_db, direction, end, edge):
+        fallen = np.nonzero(walk_db <= threshold)[0]
+        if fallen.size == 0:
+            raise MeasureError(f"|zt| never falls {HALF_POWER_DB:.2f} dB below its 100 MHz value "
+                               f"{direction} to {end:g} Hz, so there is no {edge} cutoff")
+        i = fallen[0]
+        return _crossing_log(walk_freq[i - 1], walk_freq[i], walk_db[i - 1], walk_db[i], threshold)
 
-    # Lower cutoff
-    fallen = np.nonzero(down_db <= threshold)[0]
-    if fallen.size == 0:
-        raise MeasureError(f"|zt| never falls {HALF_POWER_DB:.2f} dB below its 100 MHz value "
-                           f"down to {freq[0]:g} Hz, so there is no lower cutoff")
-    i = fallen[0]
-    f_low = _crossing_log(down_freq[i - 1], down_freq[i], down_db[i - 1], down_db[i], threshold)
+    f_high = first_fall(up_freq, up_db, "up", freq[-1], "upper")
+    f_low = first_fall(down_freq, down_db, "down", freq[0], "lower")
 
     # Peaking anywhere in the passband: the upper edge and the bump the DC loop and the
     # low-frequency gain step can leave under 100 MHz both count.

@@ -1,6 +1,6 @@
 # Failure notes
 
-Each note gives what failed, why, and what fixed it.
+Each note gives what failed, why, and what fixed it. Its figures come from the run that found the failure: a block deck run by hand in ngspice at the corner named (tt where none is), or `signoff sim signoff/apptia.toml BENCH --corner CORNER` for the lane benches (`ac`, `dcloop`, `offset`, `startup`).
 
 ## Noise integration stopped short of 5 GHz
 
