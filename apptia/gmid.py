@@ -123,11 +123,9 @@ def tabulate(raw, device):
     vgs = np.abs(raw[:, 0])
     current = sign * raw[:, 1]
     # the AC drain current reverses with the device type, the capacitances do not
-    gm = sign * raw[:, 2] * sign
-    gds = sign * raw[:, 3] * sign
+    gm = np.abs(raw[:, 2])
+    gds = np.abs(raw[:, 3])
     cgg, cgd, cgs = raw[:, 4], raw[:, 5], raw[:, 6]
-    gm = np.abs(gm)
-    gds = np.abs(gds)
     with np.errstate(divide="ignore", invalid="ignore"):
         gm_id = np.where(current > 0, gm / current, np.nan)
         ft = gm / (2 * np.pi * cgg) / 1e9

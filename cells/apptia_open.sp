@@ -16,9 +16,7 @@ xpa2 o1p o1n outp outn vbt vdd vss pa_stage2
 xdcl outp outn ctl gate in dcl_en vbo vbs vdd vss dc_loop
 
 * wire loads between blocks
-* the photodiode pad lands next to the core, so in stays short
-xcw_in in vss cparasitic c=4f
-xcw_vo vo vss cparasitic c=5f
+* in and vo carry theirs inside cgff_core, which meets the pad and pa_stage1
 * ref runs from the replica, placed beside pa_stage1
 xcw_ref ref vss cparasitic c=8f
 xcw_o1p o1p vss cparasitic c=4f

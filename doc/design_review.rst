@@ -16,7 +16,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - At the first levels M1 sat at gm/ID 13.7 and 122 um, whose Cgd pulled the core output pole to 3.7 GHz.
      - high
      - M2, M3 and the post-amplifier near gm/ID 6 to 8, M1 near 10, every pole budgeted from the gm/ID tables with Miller parts.
-     - ``op`` prints gm/ID of M1 to M4 (9.6, 8.1, 6.8, 10.2 at tt). ``ac`` bandwidth 6.13 GHz at tt, 4.46 GHz at ss_cold (listed as open).
+     - ``op`` prints gm/ID of M1 to M4 (9.6, 8.1, 6.8, 10.2 at tt). ``ac`` bandwidth 6.28 GHz at tt, 4.56 GHz at ss_cold (listed as open).
    * - DR2
      - A post-amplifier stage at 1 mA and gain 1.6 self-loads to a 9.2 GHz pole.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - M2's current was the small difference of the R2 current and a bleeder and spanned 0.1 to 1.9 times typical.
      - high
      - No bleeder. Mp2 sets M2's current from bias_gen.
-     - ``op`` prints I2 (0.88 mA at tt) and A2A3 (-5.9 at tt). ``loop`` margin 65.8 deg at tt, 52.9 deg at ff_cold.
+     - ``op`` prints I2 (0.88 mA at tt) and A2A3 (-5.9 at tt). ``loop`` margin 65.6 deg at tt, 52.7 deg at ff_cold.
    * - DR5
      - A dead bias leaves the lane drawing vdd/R3, so a supply-current start-up row passes a dead lane.
      - high
@@ -40,7 +40,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
    * - DR6
      - A plain OTA pair at 10 uA a side has Gm of 30 to 55 uS, which moves the cutoff to 3 to 6 MHz and leaves 18 to 73 mV of offset.
      - high
-     - Folded-cascode OTA with a 0.26 uA tail, Gm near 2.9 uS, gain 240 to 1260, integrator held at the standing level while open.
+     - Folded-cascode OTA with a 0.26 uA tail, Gm near 2.9 uS, gain 240 to 1260 (a hand run of the OTA's own deck at each corner), integrator held at the standing level while open.
      - ``dcloop`` margin 83.5 deg at tt. ``ac`` low cutoff 0.18 MHz at tt, 0.28 MHz at ff_cold. ``offset`` closed at 0.5 mA: 5.5 mV (3 sigma of 30 samples).
    * - DR7
      - The 20 uA standing sink cannot cover the dark offset, so about one lane in seven saturates in the dark.
@@ -51,7 +51,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The channel delay is 1.1 to 1.3 bit times, so the last bit falls after the run and a phase search inside each bit's own slot samples late.
      - medium
      - The run lasts 4 bit times past the pattern, and delay and phase are searched together.
-     - Measurement test with a 1.3 bit-time delay (``tests/test_measure.py``). ``eye`` delay 1.36 bit times at tt, no bit errors at any corner.
+     - Measurement test with a 1.3 bit-time delay (``tests/test_measure.py``). ``eye`` delay 1.33 bit times at tt, no bit errors at any corner.
    * - DR9
      - Writing the model's input as gm1(1 + A2A3) puts the input pole in the right half-plane.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The noise budget left out the Miller part of the input capacitance and the noise of nodes x and y.
      - medium
      - Noise budgeted with the real input capacitance and the x and y terms, R3 at 283 Ohm.
-     - ``noise`` 2.11 uA at tt, 2.15 uA at ss_hot, with contributions printed (Mp2 1.17, M4 1.03, post-amplifier 0.79, sink 0.64, R1 0.51 uA at tt).
+     - ``noise`` 2.13 uA at tt, 2.17 uA at ss_hot, with contributions printed (Mp2 1.18, M4 1.04, post-amplifier 0.79, sink 0.64, R1 0.52 uA at tt).
    * - DR12
      - The locked configuration is of kind models, whose checks hold no DRC, LVS or extraction.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - Jitter measured at the mid level hides the spread at the real decision threshold when the output has an offset.
      - medium
      - Jitter is measured at outp - outn = 0, the threshold of the bit decisions.
-     - Measurement test with a known offset and finite edges. ``eye`` jitter 5.1 ps at tt, 12.2 ps at ss_cold.
+     - Measurement test with a known offset and finite edges. ``eye`` jitter 5.2 ps at tt, 12.9 ps at ss_cold.
    * - DR16
      - A model far below the transistors passes an agreement row that has only a maximum.
      - medium

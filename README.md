@@ -37,18 +37,18 @@ The figures below come from `signoff run signoff/apptia.toml`, on the transistor
 | Bit errors, PRBS7 (tt) | 0 | 0 | 0 (tt) | met |
 | Bit errors, PRBS7 | 0 | 0 | 0 (every corner) | met |
 | Transimpedance at 100 MHz | at least 57 dBOhm | 60.8 | 58.7 (ss_hot) | met |
-| -3 dB bandwidth | at least 5 GHz | 6.13 | 4.46 (ss_cold) | missed at ss_cold and ss_hot |
-| -3 dB bandwidth, stretch | at least 7 GHz | 6.13 | 4.46 (ss_cold) | stretch, missed |
+| -3 dB bandwidth | at least 5 GHz | 6.28 | 4.56 (ss_cold) | missed at ss_cold and ss_hot |
+| -3 dB bandwidth, stretch | at least 7 GHz | 6.28 | 4.56 (ss_cold) | stretch, missed |
 | Peaking | at most 1.5 dB | 0.88 | 1.17 (ff_cold) | met |
 | Low cutoff | at most 1 MHz | 0.18 | 0.28 (ff_cold) | met |
-| Input noise, 1 kHz to 5 GHz | at most 3 uA | 2.11 | 2.15 (ss_hot) | met |
-| Input noise, stretch | at most 2 uA | 2.11 | 2.15 (ss_hot) | stretch, missed |
-| Booster loop phase margin | at least 50 deg | 65.8 | 52.9 (ff_cold) | met |
+| Input noise, 1 kHz to 5 GHz | at most 3 uA | 2.13 | 2.17 (ss_hot) | met |
+| Input noise, stretch | at most 2 uA | 2.13 | 2.17 (ss_hot) | stretch, missed |
+| Booster loop phase margin | at least 50 deg | 65.6 | 52.7 (ff_cold) | met |
 | DC loop phase margin | at least 50 deg | 83.5 | 80.7 (ff_cold) | met |
 | Replica booster phase margin | at least 50 deg | 61.8 | 49.5 (ff_cold) | missed at ff_cold |
 | Start-up, transimpedance after ramp and after a held dead bias | at least 57 dBOhm | 60.9 | 58.8 (ss_hot) | met |
-| Eye opening | at least 60 % | 96.9 | 95.4 (ss_cold) | met |
-| Jitter at the decision threshold | at most 20 ps | 5.1 | 12.2 (ss_cold) | met |
+| Eye opening | at least 60 % | 96.1 | 96.1 (tt) | met |
+| Jitter at the decision threshold | at most 20 ps | 5.2 | 12.9 (ss_cold) | met |
 | Power | at most 9.5 mW | 8.77 | tt only | met |
 | Offset, loop closed, 0.5 mA | within 10 mV (3 sigma) | 5.5 | tt only | met |
 | Offset, loop open, dark (sigma) | no limit | 50.5 | tt only | printed |

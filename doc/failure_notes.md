@@ -85,3 +85,19 @@ The transimpedance rose 1.8 dB above its 100 MHz value near 1.3 MHz at tt (2.4 d
 ## Start-up bench sampled before the loop settled
 
 The first start-up bench pulsed at 40 us, but the DC loop slews its 14 pF integrator from 0 V and had not settled at ss_cold by then (93 mV of output offset). The pulse comes at 100 us.
+
+## Noise totals left the spectrum with one row
+
+Asking `.noise` for its per-device totals (a summary count) leaves the spectrum plot with a single row, so the measurement refused the spectrum. The bench runs `.noise` twice, once for the spectrum and once for the totals.
+
+## Start-up measures lost after reset
+
+The second start-up run read the multiplier current as a single operating-point value and its measure failed, because `reset` drops the `save` list, and its results were compared with vectors of the first run's plot, which the second plot cannot see. Each run now repeats its `save` and prints its own figures under the same names, so both are judged.
+
+## Closed eye printed no figure
+
+With the DC loop's inputs swapped the output sat on one side, and the eye measurement refused to print because there was no zero crossing for the jitter. That made a dead lane a missing figure rather than a failed one. A closed eye now prints its bit errors, opening and swing, and leaves out only the jitter.
+
+## Wire loads counted twice
+
+The parent `apptia_open` carried wire loads on `in` (4 fF) and `vo` (5 fF) that cgff_core already carries for the same runs, and on the bias lines that bias_gen carries. The parent now holds only the runs that no leaf holds.
