@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 SIGNOFF := PATH=$(abspath $(VENV))/bin:$$PATH signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gmid typical test pytest signoff pending plots clean
+.PHONY: all setup gmid typical test pytest signoff pending plots crossings layout layout-plot clean
 
 all: typical
 
@@ -21,21 +21,37 @@ gmid: setup
 	$(PY) -m apptia.gmid --out build/gmid
 
 # typical channel: bandwidth and eye at tt
-typical: setup
+typical: setup layout
 	$(SIGNOFF) sim signoff/apptia.toml ac --corner tt
 	$(SIGNOFF) sim signoff/apptia.toml eye --corner tt
 	@echo
 	@cat build/signoff/apptia.sim.ac/spec/table.md build/signoff/apptia.sim.eye/spec/table.md
 
 # datasheet plots, committed under doc/plots
-plots: typical gmid
+plots: typical gmid layout-plot
 	$(PY) -m apptia.plots --out doc/plots
 	cp build/gmid/gmid_tt.png doc/plots/gmid_tt.png
+
+# drawn cells, from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := cgff_core pa_stage1
+
+layout:
+	mkdir -p build/gds
+	for cell in $(DRAWN); do $(KLAYOUT) -rd gds=build/gds/$$cell.gds -r layout/$$cell.py || exit 1; done
+
+layout-plot:
+	mkdir -p build/gds
+	for cell in $(DRAWN); do $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd png=doc/plots/layout_$$cell.png -r layout/$$cell.py || exit 1; done
+
+# each block's shortest bench at the crossings, outside CI, into doc/crossings.md
+crossings: setup
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) -m apptia.crossings
 
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

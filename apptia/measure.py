@@ -5,6 +5,8 @@ import numpy as np
 REFERENCE_HZ = 100e6
 HALF_POWER_DB = 10.0 * np.log10(2.0)
 NOISE_BAND_HZ = (1e3, 5e9)
+SUPPLY_BAND_HZ = (1e6, 10e9)
+WHOLE_BAND_MIN_HZ = 20e9
 PHASE_STEPS_PER_BIT = 64
 
 # Band ends closer than this (relative) to the sweep ends are taken as the sweep ends,
@@ -164,6 +166,24 @@ def noise_figures(noise_freq, onoise_spectrum, ac_freq, zt):
     return {"in_rms_ua": v_rms / 10 ** (reference_db / 20) * 1e6}
 
 
+def whole_band_noise(noise_freq, onoise_spectrum, ac_freq, zt):
+    """in_whole_rms_ua: the output noise from 1 kHz to the end of a sweep that reaches at least
+    20 GHz, referred to the input by |zt| at 100 MHz."""
+    noise_freq = _real_array(noise_freq, "frequency")
+    ac_freq = _real_array(ac_freq, "ac frequency")
+    if noise_freq.size == 0 or noise_freq.max() < WHOLE_BAND_MIN_HZ * (1 - END_TOLERANCE):
+        end = noise_freq.max() if noise_freq.size else 0.0
+        raise MeasureError(f"the noise sweep ends at {end:g} Hz, short of the "
+                           f"{WHOLE_BAND_MIN_HZ:g} Hz the whole band needs")
+    f_stop = noise_freq.max()
+    if ac_freq.size == 0 or ac_freq.max() < f_stop * (1 - END_TOLERANCE):
+        raise MeasureError(f"the transimpedance sweep stops short of the noise sweep's end, {f_stop:g} Hz")
+    v_rms = integrated_noise(noise_freq, onoise_spectrum, NOISE_BAND_HZ[0], f_stop)
+    ac_freq, traces = _sweep(ac_freq, {"zt": _complex_array(zt, "zt")})
+    _, reference_db = _db_at_reference(ac_freq, traces["zt"])
+    return {"in_whole_rms_ua": v_rms / 10 ** (reference_db / 20) * 1e6}
+
+
 def noise_contributions(totals, groups, ac_freq, zt):
     """Input-referred rms current of each group of devices, in uA.
 
@@ -185,6 +205,20 @@ def noise_contributions(totals, groups, ac_freq, zt):
             raise MeasureError(f"noise total of {name} is not a finite positive number")
         figures[f"in_{name}_ua"] = float(np.sqrt(np.sum(values ** 2))) / gain * 1e6
     return figures
+
+
+# Supply rejection
+
+def supply_figures(freq, vd):
+    """psrr_max_vv and psrr_f_max_ghz: the largest |vd| per volt of supply over the supply band."""
+    freq, traces = _sweep(freq, {"vd": _complex_array(vd, "vd")})
+    low, high = SUPPLY_BAND_HZ
+    _check_inside(freq, low, "the supply band start")
+    _check_inside(freq, high, "the supply band end")
+    inside = (freq >= low * (1 - END_TOLERANCE)) & (freq <= high * (1 + END_TOLERANCE))
+    magnitude = np.abs(traces["vd"][inside])
+    index = int(np.argmax(magnitude))
+    return {"psrr_max_vv": float(magnitude[index]), "psrr_f_max_ghz": float(freq[inside][index] / 1e9)}
 
 
 # Loop stability
@@ -227,6 +261,45 @@ def loop_margin(freq, vx1, ip1, vx2, ip2):
     return {"pm_deg": float(margin), "f_cross_hz": f_cross}
 
 
+# Start-up
+
+def rise_time(t, value, start, end, fraction=0.9, running=0.0):
+    """Time from start until value last rises through fraction of its value at end.
+
+    The value at end must reach running, because a bias that never started has no final
+    value to settle to. A value that already stands above the level at start gives zero.
+    """
+    t = _real_array(t, "time")
+    value = _real_array(value, "value")
+    if value.shape != t.shape:
+        raise MeasureError(f"value has {value.size} points, time has {t.size}")
+    if t.size < 2:
+        raise MeasureError(f"{t.size} time points, at least 2 needed")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time steps backward")
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError(f"the span {start:g} to {end:g} s is not inside the waveform "
+                           f"({t[0]:g} to {t[-1]:g} s)")
+
+    final = float(np.interp(end, t, value))
+    if final < running:
+        raise MeasureError(f"the value ends at {final:g}, under the {running:g} of a running bias, "
+                           f"so it never started")
+    level = fraction * final
+
+    # Working copy from start to end, with both ends placed exactly
+    inside = (t > start) & (t < end)
+    span_t = np.concatenate(([start], t[inside], [end]))
+    span_value = np.concatenate(([np.interp(start, t, value)], value[inside], [final]))
+    below = np.nonzero(span_value < level)[0]
+    if below.size == 0:
+        return 0.0
+    i = below[-1]
+    crossing = span_t[i] + (span_t[i + 1] - span_t[i]) * (level - span_value[i]) / \
+        (span_value[i + 1] - span_value[i])
+    return float(crossing - start)
+
+
 # Eye
 
 def _runs(values):
@@ -237,11 +310,18 @@ def _runs(values):
     return [(int(values[s]), int(s), int(e)) for s, e in zip(starts, ends)]
 
 
-def _settled_level(samples, bits, value):
-    """Mean sample at the last bit of every longest run of the given value."""
-    runs = [(end - start + 1, end) for v, start, end in _runs(bits) if v == value]
-    longest = max(length for length, _ in runs)
-    return float(np.mean([samples[end] for length, end in runs if length == longest]))
+def _settled_level(samples, bits, first, value):
+    """Mean sample of the judged bits of the given value whose neighbours both equal it.
+
+    The last bit of a run is already pulled by the next edge at a late sampling phase,
+    so only bits inside a run count.
+    """
+    index = np.arange(max(first, 1), bits.size - 1)
+    inside = (bits[index - 1] == value) & (bits[index] == value) & (bits[index + 1] == value)
+    if not inside.any():
+        raise MeasureError(f"no judged {value} has a {value} on both sides, so the settled level "
+                           f"of {value} is unknown")
+    return float(np.mean(samples[index[inside] - first]))
 
 
 def _widest_best(score):
@@ -305,7 +385,9 @@ def eye_figures(t, vd, bits, bit_time, first_bit_index, delay_range=(1.0, 2.0)):
     chosen = samples[:, best]
 
     bit_errors = int(np.count_nonzero(ones & (chosen <= 0)) + np.count_nonzero(zeros & (chosen >= 0)))
-    swing = _settled_level(chosen, judged, 1) - _settled_level(chosen, judged, 0)
+    high = _settled_level(chosen, bits, first_bit_index, 1)
+    low = _settled_level(chosen, bits, first_bit_index, 0)
+    swing = high - low
     if swing == 0:
         raise MeasureError("the settled swing is zero, so the opening has no scale")
     open_pct = 100 * opening[best] / abs(swing)

@@ -20,16 +20,11 @@ def ac(folder):
     return measure.ac_figures(freq, data["zt"])
 
 
-# noise sources reported apart, by device path in the lane
+# noise sources reported apart, by block path in the lane. The drawn core runs as its
+# extracted netlist, whose devices have other names, so it is one group; the split among
+# its devices comes from a run with --schematic.
 NOISE_GROUPS = {
-    "m1": ["xdut.xlane.xcore.xm1"],
-    "m2": ["xdut.xlane.xcore.xm2"],
-    "m3": ["xdut.xlane.xcore.xm3"],
-    "m4": ["xdut.xlane.xcore.xm4"],
-    "mp2": ["xdut.xlane.xcore.xmp2"],
-    "r1": [f"xdut.xlane.xcore.xr1{segment}" for segment in "abcd"],
-    "r2": ["xdut.xlane.xcore.xr2"],
-    "r3": [f"xdut.xlane.xcore.xr3{segment}" for segment in "abcd"],
+    "core": ["xdut.xlane.xcore"],
     "sink": ["xdut.xlane.xdcl.xmsink"],
     "replica": ["xdut.xlane.xrep"],
     "post_amplifier": ["xdut.xlane.xpa1", "xdut.xlane.xpa2"],
@@ -40,6 +35,8 @@ def noise(folder):
     noise_freq, noise_data = spicedata.read(folder / "noise.txt", "frequency", ["onoise_spectrum"])
     ac_freq, ac_data = spicedata.read(folder / "ac.txt", "frequency", ["zt"])
     figures = measure.noise_figures(noise_freq, noise_data["onoise_spectrum"], ac_freq, ac_data["zt"])
+    figures.update(measure.whole_band_noise(noise_freq, noise_data["onoise_spectrum"],
+                                            ac_freq, ac_data["zt"]))
     totals = spicedata.read_noise_totals(folder / "noise_totals.txt")
     figures.update(measure.noise_contributions(totals, NOISE_GROUPS, ac_freq, ac_data["zt"]))
     return figures
@@ -70,7 +67,34 @@ def eye(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "noise": noise, "loop": loop, "dcloop": dcloop, "eye": eye}
+def psrr(folder):
+    freq, data = spicedata.read(folder / "psrr.txt", "frequency", ["vd"])
+    return measure.supply_figures(freq, data["vd"])
+
+
+# The supply ramp ends at 1 us and the held bias is let go at 0. The final current is read
+# just before the photocurrent pulse at 100 us.
+STARTUP_RUNS = {"startup_ramp.txt": 1e-6, "startup_held.txt": 0.0}
+STARTUP_FINAL_S = 99.999e-6
+# the multiplier runs at about 2.5 uA
+STARTUP_RUNNING_UA = 1.0
+
+
+def startup(folder):
+    figures = []
+    for name, start in STARTUP_RUNS.items():
+        t, data = spicedata.read(folder / name, "time", ["iref"])
+        try:
+            delay = measure.rise_time(t, data["iref"], start, STARTUP_FINAL_S,
+                                      running=STARTUP_RUNNING_UA)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: {error}") from None
+        figures.append(("startup_time_us", delay * 1e6))
+    return figures
+
+
+BENCHES = {"ac": ac, "noise": noise, "loop": loop, "dcloop": dcloop, "eye": eye, "startup": startup,
+           "psrr": psrr}
 
 
 def main(argv=None):
@@ -90,12 +114,14 @@ def main(argv=None):
         print(f"apptia.post {bench}: {error}", file=sys.stderr)
         return 1
 
-    # Every figure is checked before the first line goes out
-    for name, value in figures.items():
+    # Every figure is checked before the first line goes out. A bench with several runs
+    # gives a list of pairs, and a name printed more than once is judged at each value.
+    pairs = list(figures.items()) if isinstance(figures, dict) else figures
+    for name, value in pairs:
         if not math.isfinite(value):
             print(f"apptia.post {bench}: {name} is {value}", file=sys.stderr)
             return 1
-    for name, value in figures.items():
+    for name, value in pairs:
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -1,4 +1,4 @@
-apptia noise: input-referred noise current, 1 kHz to 5 GHz
+apptia noise: input-referred noise current, 1 kHz to 5 GHz and over the whole band
 .include photodiode.sp
 .include lane_load.sp
 .include ../cells/apptia_open.sp
@@ -16,15 +16,15 @@ xload outp outn vdd_load 0 lane_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 20 1k 10g
+ac dec 20 1k 40g
 let zt = v(outp) - v(outn)
 wrdata ac.txt zt
 
-* A decade sweep stops at its last grid point below the end, so it ends at 5.01 GHz here
-* and the per-device totals cover the same band. The totals take a second run, because a
-* summary count (set above the point count, so nothing prints at each point) leaves the
-* spectrum plot with a single row.
-noise v(outp, outn) ipd dec 20 1k 5.2g
+* The spectrum runs to 39.8 GHz for the whole band, and the 5 GHz band is cut from it.
+* A decade sweep stops at its last grid point below the end, so the per-device totals end
+* at 5.01 GHz. They take a second run, because a summary count (set above the point
+* count, so nothing prints at each point) leaves the spectrum plot with a single row.
+noise v(outp, outn) ipd dec 20 1k 40g
 setplot noise1
 wrdata noise.txt onoise_spectrum
 noise v(outp, outn) ipd dec 20 1k 5.2g 1000

@@ -1,4 +1,4 @@
-apptia offset: differential output offset, DC loop open and closed
+apptia offset: differential output offset, DC loop open and closed, and the dark sink current
 .include photodiode.sp
 .include lane_load.sp
 .include ../cells/apptia_open.sp
@@ -26,7 +26,9 @@ alterparam enable=1
 reset
 op
 let vos = (v(outp) - v(outn)) * 1000
+let isink = @n.xdut.xlane.xdcl.xmsink.nsg13_lv_nmos[ids] * 1e6
 echo "vos_dark_mv = $&vos"
+echo "isink_dark_ua = $&isink"
 
 * closed, 0.5 mA
 alterparam photocurrent=0.5m

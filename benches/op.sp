@@ -80,6 +80,22 @@ echo "margin_vo_mv = $&margin_vo_mv"
 echo "margin_o1_mv = $&margin_o1_mv"
 echo "margin_out_mv = $&margin_out_mv"
 
+* DC loop OTA fold sources and mirror, the lesser of each pair
+let margin_p1 = (@n.xdut.xlane.xdcl.xp1.nsg13_lv_pmos[vds] - @n.xdut.xlane.xdcl.xp1.nsg13_lv_pmos[vdss]) * 1000
+let margin_p2 = (@n.xdut.xlane.xdcl.xp2.nsg13_lv_pmos[vds] - @n.xdut.xlane.xdcl.xp2.nsg13_lv_pmos[vdss]) * 1000
+let margin_n1 = (@n.xdut.xlane.xdcl.xn1.nsg13_lv_nmos[vds] - @n.xdut.xlane.xdcl.xn1.nsg13_lv_nmos[vdss]) * 1000
+let margin_n2 = (@n.xdut.xlane.xdcl.xn2.nsg13_lv_nmos[vds] - @n.xdut.xlane.xdcl.xn2.nsg13_lv_nmos[vdss]) * 1000
+let margin_ota_p_mv = margin_p1
+if margin_p2 < margin_p1
+  let margin_ota_p_mv = margin_p2
+end
+let margin_ota_n_mv = margin_n1
+if margin_n2 < margin_n1
+  let margin_ota_n_mv = margin_n2
+end
+echo "margin_ota_p_mv = $&margin_ota_p_mv"
+echo "margin_ota_n_mv = $&margin_ota_n_mv"
+
 * booster gains at 100 MHz
 ac lin 1 100meg 100meg
 let a2 = real(v(xdut.xlane.xcore.x) / v(in))
@@ -88,5 +104,17 @@ let a2a3 = a2 * a3
 echo "a2 = $&a2"
 echo "a3 = $&a3"
 echo "a2a3 = $&a2a3"
+let a2a3_mag = abs(a2a3)
+echo "a2a3_mag = $&a2a3_mag"
+
+* DC loop reach at 1 mA: the OTA's output cascode PC2 must stay saturated as ctl rises
+alter ipd dc = 1m
+op
+let margin_pc2_1ma_mv = (@n.xdut.xlane.xdcl.xpc2.nsg13_lv_pmos[vds] - @n.xdut.xlane.xdcl.xpc2.nsg13_lv_pmos[vdss]) * 1000
+let v_ctl_1ma = v(xdut.gate)
+let vos_1ma_mv = (v(outp) - v(outn)) * 1000
+echo "margin_pc2_1ma_mv = $&margin_pc2_1ma_mv"
+echo "v_ctl_1ma = $&v_ctl_1ma"
+echo "vos_1ma_mv = $&vos_1ma_mv"
 .endc
 .end

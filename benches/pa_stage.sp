@@ -11,7 +11,7 @@ xbias vbn vbp vg2 xr vbt vbo vbs vdd 0 bias_gen
 xbias_load vbn_load vbp_load vg2_load xr_load vbt_load vbo_load vbs_load vdd_load 0 bias_gen
 
 * core output and replica reference at vdd less I1 R1, 0.30 V at 27 C and PTAT
-bvo vo_level 0 v={vdd}-0.30*(temper+273.15)/300.15
+bvo vo_level 0 v={vdd}-0.24*(temper+273.15)/300.15
 vsig src vo_level dc 0 ac 1
 * R1 of the core
 xrsrc src vo 0 rppd w=2u l=2.05u b=0

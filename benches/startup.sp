@@ -1,4 +1,4 @@
-apptia startup: transimpedance after a supply ramp from 0 V and after a held dead bias
+apptia startup: transimpedance and bias start-up time after a supply ramp from 0 V and after a held dead bias
 .include photodiode.sp
 .include lane_load.sp
 .include ../cells/apptia_open.sp
@@ -21,6 +21,8 @@ xload outp outn vdd_load 0 lane_load
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * ramp from 0 V; uic keeps every node at 0 V
 save v(outp) v(outn) @n.xdut.xlane.xbias.xmp2.nsg13_lv_pmos[ids]
@@ -30,6 +32,7 @@ let iref = abs(@n.xdut.xlane.xbias.xmp2.nsg13_lv_pmos[ids]) * 1e6
 meas tran vd_before_ramp find vd at=99.999u
 meas tran vd_pulse_ramp find vd at=100.002u
 meas tran iref_ramp_ua find iref at=99.999u
+wrdata startup_ramp.txt iref
 * a step of the wrong sign or none reads as -200 dBOhm
 let step = vd_pulse_ramp - vd_before_ramp
 let zt_dbohm = -200
@@ -52,6 +55,7 @@ let iref = abs(@n.xdut.xlane.xbias.xmp2.nsg13_lv_pmos[ids]) * 1e6
 meas tran vd_before_held find vd at=99.999u
 meas tran vd_pulse_held find vd at=100.002u
 meas tran iref_held_ua find iref at=99.999u
+wrdata startup_held.txt iref
 let step = vd_pulse_held - vd_before_held
 let zt_dbohm = -200
 if step > 0

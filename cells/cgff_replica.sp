@@ -4,31 +4,37 @@
 * quarter core, same units as cgff_core
 xm1 out g1 in vss sg13_lv_nmos w=8.8u l=0.13u ng=4
 xm2 x vg2 in vss sg13_lv_nmos w=6u l=0.13u ng=3
-xmp2 x vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmp2 x vbp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
 xm3 vy x vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xm4 in vbn vss vss sg13_lv_nmos w=26u l=0.26u ng=13
+xm4 in vbn vss vss sg13_lv_nmos w=48u l=0.26u ng=12
 
 * one segment each of R1 and R3, four of R2 in series
-xr1 vdd out vss rppd w=2u l=10.45u b=0
+xr1 vdd out vss rppd w=2u l=9.6u b=0
 xr3 vdd vy vss rppd w=2u l=8.48u b=0
 xr2a x x1 vss rppd w=1u l=4.98u b=0
 xr2b x1 x2 vss rppd w=1u l=4.98u b=0
 xr2c x2 x3 vss rppd w=1u l=4.98u b=0
 xr2d x3 xr vss rppd w=1u l=4.98u b=0
 
-* dummy input, a quarter of the 320 fF photodiode and pad
+* dummy input, an eighth of the 320 fF photodiode and pad. The replica carries only DC, and
+* a quarter (80 fF) left its booster loop 49 deg of margin at ff, 0 C, 1.32 V.
 * The standing sink below adds a quarter of the DC-loop sink drain.
-xcdum in vss cap_cmim w=7.25u l=7.25u
+xcdum in vss cap_cmim w=5u l=5u
 
-* standing sink, 4 of the 16 sink units at vbs (40 uA against 160 uA)
-xms in vbs vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+* standing sink, 5 of the 20 sink units at vbs (60 uA against 240 uA)
+xms in vbs vss vss sg13_lv_nmos w=10u l=0.26u ng=5
 
 * a quarter of the pa_stage1 input on the core output, so both loops see the same output pole
 xcout out vss cap_cmim w=2.4u l=2.4u
 
 * output low-pass, 8 kohm and 3.9 pF (5.1 MHz)
+* The capacitor returns to strk, which follows vdd through about the R and C of the core's
+* output node, so a supply ripple reaches ref much as it reaches vo. Returned to vdd it left
+* 3.5 V/V of supply gain at the lane output near 4 GHz, and to ground about 4 V/V at 14 MHz.
 xrf out ref vss rppd w=1u l=30.87u b=0
-xcf ref vss cap_cmim w=51u l=51u
+xcf ref strk cap_cmim w=51u l=51u
+xrtrk vdd strk vss rppd w=8u l=9.6u b=0
+xctrk strk vss cap_cmim w=8.5u l=8.5u
 
 * local decoupling, a quarter of the core's
 xcd_xr xr vss cap_cmim w=40u l=40u

@@ -31,18 +31,20 @@ xpd vpb vpb vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 * 0.26 uA at L=8u: gm/ID 8.5, so their mismatch reaches the input at 0.74 (gm ratio)
 xp1 fa vpb vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 xp2 fb vpb vdd vdd sg13_lv_pmos w=1u l=8u ng=1
-* PDC at L=10u drops 0.22 V more than a cascode, which is the Vds of P1 and P2
+* PDC at L=16u drops about 0.25 V more than a cascode, which is the Vds of P1 and P2,
+* 38 to 64 mV past their Vdsat at every corner
 xmb2 vcp vbo sx vss sg13_lv_nmos w=1u l=2u ng=1
-xpdc vcp vcp vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+xpdc vcp vcp vdd vdd sg13_lv_pmos w=1u l=16u ng=1
 * 0.065 uA/um: gm/ID 26, gm/gds 440 (pmos_l1 tt27)
 xpc1 m1 vcp fa vdd sg13_lv_pmos w=2u l=1u ng=1
 xpc2 ctl vcp fb vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * output mirror, wide-swing cascode
-* NDC puts about 0.12 V across N1 and N2, which lets ctl reach the 0.27 V that the
-* dark sink needs at ff, 85 C. The cascode lifts the gain from under 150 to 250-1200.
+* NDC at L=32u puts 0.13 to 0.20 V across N1 and N2, at least 9 mV past their Vdsat.
+* ctl still reaches the 0.27 V that the dark sink needs at ff, 85 C, though the gain
+* there falls to about 100. Over 0.27 to 0.7 V it is 350-1500 elsewhere.
 xpdn vcn vpb vdd vdd sg13_lv_pmos w=1u l=8u ng=1
-xndc vcn vcn vss vss sg13_lv_nmos w=1u l=14u ng=1
+xndc vcn vcn vss vss sg13_lv_nmos w=1u l=32u ng=1
 xnc1 m1 vcn n1d vss sg13_lv_nmos w=2u l=1u ng=1
 xnc2 ctl vcn n2d vss sg13_lv_nmos w=2u l=1u ng=1
 * L=12u: gm/ID 16 refers their mismatch to the input at 0.66, and the mirror pole
@@ -51,20 +53,22 @@ xn1 n1d m1 vss vss sg13_lv_nmos w=1u l=12u ng=1
 xn2 n2d m1 vss vss sg13_lv_nmos w=1u l=12u ng=1
 
 * integrator
-* 14 pF: crossover 0.2 MHz at 0.5 mA with Gm 2.9 uS, sink gm 5.5 mS and 1 kOhm. The OTA's
-* mirror pole sits near 4 MHz, so a 0.33 MHz crossover left 1.4 dB of peaking near 1.4 MHz.
-xcint ctl vss cap_cmim w=96.6u l=96.6u
+* 16.9 pF in two halves, as one MIM may not exceed 5625 um2: crossover 0.2 MHz at 0.5 mA with Gm 2.9 uS, sink gm 5.5 mS and 1 kOhm. The OTA's
+* mirror pole sits near 4 MHz, so a 0.33 MHz crossover left 1.4 dB of peaking near 1.4 MHz,
+* and 15.5 pF left 1.5 dB at ff, 0 C, 1.32 V once the lane's gain rose.
+xcinta ctl vss cap_cmim w=75u l=75u
+xcintb ctl vss cap_cmim w=75u l=75u
 
 * standing level while open
 xtgn ctl enb vbs vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp ctl en vbs vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * photocurrent sink
-* 16 fingers of 2u at L=0.26u. 0.5 mA is 15.6 uA/um: gm/ID 10, gm 5 mS (nmos_l0.26
-* tt27), 8.6 pA/sqrt(Hz) of drain noise. At ss, 85 C, 1 mA at Vds = 0.2 V takes
-* 0.67 V of gate, inside the OTA's reach of 0.76 V at 1.08 V. 160 uA standing is
-* 10 uA a finger.
-xmsink isink gate vss vss sg13_lv_nmos w=32u l=0.26u ng=16
+* 20 fingers of 2u at L=0.26u. 0.5 mA is 12.5 uA/um: gm/ID 11, gm 5.5 mS (nmos_l0.26
+* tt27). At ss, 85 C, 1 mA of photocurrent and the standing 240 uA, with in at 0.24 V,
+* take about 0.68 V of gate, which the OTA reaches with its output cascode PC2 still
+* saturated (row headroom_ctl_1ma). 16 fingers left PC2 5 mV there.
+xmsink isink gate vss vss sg13_lv_nmos w=40u l=0.26u ng=20
 
 * wire loads
 xcw_fp fp vss cparasitic c=3f

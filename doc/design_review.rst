@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the specification, the locked limits and the plan. The first review (DR1 to DR12) reworked the plan. The second (DR13 to DR16) came after, and its cases were checked against the first-cut circuits. Each case below has the test or run that covers it and the figure that run gave, on the schematic, from ``signoff run signoff/apptia.toml`` unless it says otherwise.
+The plan was reviewed twice before design work, by reviewers who had only the specification, the locked limits and the plan. The first review (DR1 to DR12) reworked the plan. The second (DR13 to DR16) came after, and its cases were checked against the first-cut circuits. DR17 to DR24 were found by measuring the first lane at every corner. The change that fixed them (the bias and level plan in ``doc/architecture.md``) was reviewed again by a reviewer who had no part in it, working cases by hand and single-device sweeps, and DR25 to DR31 are what that review showed. Each case below has the test or run that covers it and the figure that run gave, from ``signoff run`` on the configuration named, with cgff_core and pa_stage1 extracted in ``signoff/apptia.toml`` and on the schematics in ``signoff/apptia_levels.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,78 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - medium
      - bw_error_pct will be the absolute difference over the extracted bandwidth, tested with the model above and below.
      - Not built yet: the rule stands with the model on the pending list.
+   * - DR17
+     - The booster's current was what R3's drop allowed, and the post-amplifier's what its starved tails allowed: M3 ran from 0.24 to 1.30 mA, A2A3 from -3.4 to -7.9, and the lane's supply current from 4.6 to 9.5 mA over the four corners.
+     - high
+     - vg2 from a divider between vdd and xq puts ``in`` near 0.23 V at 1.08 V and bounds the R3 drop at 1.32 V. The multiplier's resistor is rsil, so the current is nearly flat over temperature. The post-amplifier pairs run at 40 uA/um, so every tail is saturated.
+     - ``apptia_levels`` row ``booster_gain`` (3.6 to 8.5 at every corner, 0 and 85 C): {DR17}.
+   * - DR18
+     - The eye's settled swing was taken at the last bit of the longest run, where the next edge already pulls it: 98 % against 73 % at ss_cold.
+     - high
+     - The settled levels come from bits whose neighbours on both sides equal them.
+     - Measurement test ``test_late_sample_does_not_shrink_the_swing``. ``eye`` opening {DR18}.
+   * - DR19
+     - The noise row integrates only to 5 GHz, while the decision circuit sees the whole band: 2.77 uA at tt and 3.18 uA at ff_cold over the whole band.
+     - high
+     - The locked row keeps its band. ``in_whole_rms_ua`` integrates the output noise swept to 40 GHz over the same transimpedance, with a stretch row of 3 uA.
+     - ``noise`` row ``noise_whole_band`` (stretch): {DR19}.
+   * - DR20
+     - Without its start-up device the held multiplier leaves the zero state by leakage in 34 us at tt, so the start-up row caught the fault only at ss_cold.
+     - high
+     - A row on the time the multiplier's current takes to reach 90 % of its final value, at most 2 us.
+     - ``startup`` row ``startup_time``: {DR20}. The planted fault ``no_startup`` now aims at this row.
+   * - DR21
+     - With the loop closed in the dark, mean less 3 sigma of the sink current was 14 uA at tt and -7.6 uA at ff_cold.
+     - high
+     - The sink stands at 240 uA (the replica's at 60 uA).
+     - ``offset`` row ``sink_dark_range``, 30 samples at every corner: {DR21}.
+   * - DR22
+     - The post-amplifier tails missed saturation by 41 and 43 mV at tt and 85 C, but their rows ran at 27 C only.
+     - medium
+     - Every headroom row runs at 0 C and 85 C at each corner.
+     - ``apptia_levels`` rows ``headroom_vo`` and ``headroom_o1``: {DR22}.
+   * - DR23
+     - The DC loop OTA's P1 and P2 sat at 0.200 V against a Vdsat of 0.205 V at tt, N1 and N2 at 0.123 V against 0.141 V.
+     - medium
+     - PDC at L = 16 um and NDC at L = 32 um give them room.
+     - ``apptia_levels`` rows ``headroom_ota_p`` and ``headroom_ota_n``: {DR23}.
+   * - DR24
+     - vo follows the supply through R1 while ref was filtered to ground, so a supply ripple became differential signal.
+     - high
+     - The replica's filter returns to a node that follows vdd through an R and C like vo's.
+     - ``psrr`` row ``supply_rejection`` (0.5 V/V): {DR24}, open with three attempts.
+   * - DR25
+     - At ss, 85 C and 1 mA of photocurrent the 16-finger sink needs 0.69 V of gate, and the OTA's output cascode PC2 kept 5 mV of Vds past its Vdsat there.
+     - medium
+     - A 20-finger sink.
+     - ``apptia_levels`` row ``headroom_ctl_1ma``: {DR25}.
+   * - DR26
+     - At ff, 85 C and 1.08 V the first revised plan left both tails out of saturation (vo near 0.74 V), a crossing that no locked corner names.
+     - medium
+     - The temperature-flat bias lowers the drops at 85 C.
+     - ``make crossings``, corner ff_hot_low: {DR26}.
+   * - DR27
+     - The tails ran at a larger Vds than their diodes and carried about 20 % more than the mirror ratio, and the cell comments gave stale currents and densities.
+     - low
+     - Comments rewritten from the operating point. The power row holds with the real currents.
+     - ``eye`` row ``power`` at tt: {DR27}.
+   * - DR28
+     - Peaking had no budget, and 55 deg of booster margin at ff_cold with larger cross capacitors came near 1.5 dB.
+     - medium
+     - Stage 2's cross capacitors went from 4.5 to 3.5 times Cgd, and the integrator to 16.9 pF for the low-frequency side.
+     - ``ac`` row ``peaking``: {DR28}.
+   * - DR29
+     - The supply-tracking node was claimed to match vo's time constant without a figure.
+     - low
+     - Its capacitor was chosen by sweeping it from 6 to 12 um at tt, ss_hot and ff_cold (8.5 um best).
+     - ``psrr`` at every corner: {DR24}.
+   * - DR30
+     - M4 at gm/ID 13 adds to the noise, and the plan gave no noise budget.
+     - low
+     - Noise is printed by block at every corner.
+     - ``noise`` row ``noise``: {DR30}.
+   * - DR31
+     - The divider was said to sit 0.58 of the way up, which holds only from x; from xq it is 0.64.
+     - low
+     - Wording corrected.
+     - None needed.

@@ -148,6 +148,113 @@ def test_noise_sweep_short_of_the_band_is_an_error():
         measure.integrated_noise(freq, np.full(freq.size, 1e-9), 1e3, 5e9)
 
 
+def test_whole_band_noise_runs_to_the_sweep_end():
+    freq = np.logspace(3, 10.6, 20 * 7 + 13)
+    density = np.full(freq.size, 4e-9)
+    zt = 2000 * single_pole(freq, 30e9) * high_pass(freq, 1e4)
+    gain = abs(zt[np.argmin(abs(freq - 1e8))])
+    whole = measure.whole_band_noise(freq, density, freq, zt)["in_whole_rms_ua"]
+    assert whole == pytest.approx(4e-9 * np.sqrt(freq[-1] - 1e3) / gain * 1e6, rel=1e-3)
+
+    # the 5 GHz figure of the same run keeps its band
+    in_rms = measure.noise_figures(freq, density, freq, zt)["in_rms_ua"]
+    assert in_rms == pytest.approx(4e-9 * np.sqrt(5e9 - 1e3) / gain * 1e6, rel=1e-3)
+
+
+def test_whole_band_noise_needs_20_ghz_of_both_sweeps():
+    freq = np.logspace(3, 10.6, 20 * 7 + 13)
+    zt = 2000 * single_pole(freq, 30e9) * high_pass(freq, 1e4)
+    short = freq[freq < 15e9]
+    with pytest.raises(MeasureError, match="short of"):
+        measure.whole_band_noise(short, np.full(short.size, 1e-9), freq, zt)
+    with pytest.raises(MeasureError, match="transimpedance sweep stops short"):
+        measure.whole_band_noise(freq, np.full(freq.size, 1e-9), short, zt[freq < 15e9])
+
+
+# Supply rejection
+
+SUPPLY_FREQ = np.logspace(6, 10, 201)
+
+
+def test_supply_peak_and_its_frequency():
+    s = jw(SUPPLY_FREQ)
+    wn = 2 * np.pi * 1e9
+    vd = 0.3 * wn ** 2 / (s ** 2 + 0.1 * wn * s + wn ** 2)
+    figures = measure.supply_figures(SUPPLY_FREQ, vd)
+    index = np.argmax(abs(vd))
+    assert figures["psrr_max_vv"] == pytest.approx(abs(vd[index]), rel=1e-12)
+    assert figures["psrr_max_vv"] == pytest.approx(3.0, rel=0.02)
+    assert figures["psrr_f_max_ghz"] == pytest.approx(1.0, rel=0.03)
+
+
+def band_pass(freq, f_centre, q):
+    s, wn = jw(freq), 2 * np.pi * f_centre
+    return wn / q * s / (s ** 2 + wn / q * s + wn ** 2)
+
+
+def test_larger_supply_peak_wins_in_either_order():
+    for low, high in ((0.2, 0.4), (0.4, 0.2)):
+        vd = low * band_pass(SUPPLY_FREQ, 10e6, 10) + high * band_pass(SUPPLY_FREQ, 3e9, 10)
+        figures = measure.supply_figures(*shuffled(SUPPLY_FREQ, vd))
+        assert figures["psrr_f_max_ghz"] == pytest.approx(0.01 if low > high else 3.0, rel=0.01)
+        assert figures["psrr_max_vv"] == pytest.approx(max(low, high), rel=0.02)
+
+
+def test_supply_sweep_short_of_the_band_is_an_error():
+    freq = SUPPLY_FREQ[SUPPLY_FREQ < 9e9]
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.supply_figures(freq, np.full(freq.size, 0.1 + 0j))
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.supply_figures(SUPPLY_FREQ, np.where(SUPPLY_FREQ > 1e8, np.nan, 0.1))
+
+
+# Start-up
+
+def test_rise_time_of_an_exponential():
+    tau = 20e-9
+    t = np.linspace(0, 10e-6, 20001)
+    current = 2.5 * (1 - np.exp(-t / tau))
+    assert measure.rise_time(t, current, 0.0, 9e-6) == pytest.approx(tau * np.log(10), rel=0.01)
+
+    # started 1 us late, the same rise counts from its own start
+    late = 2.5 * (1 - np.exp(-np.maximum(t - 1e-6, 0) / tau))
+    assert measure.rise_time(t, late, 1e-6, 9e-6) == pytest.approx(tau * np.log(10), rel=0.01)
+
+
+def test_rise_time_is_zero_when_already_running():
+    t = np.linspace(0, 10e-6, 1001)
+    current = np.full(t.size, 2.4)
+    current[:50] = 0.0
+    assert measure.rise_time(t, current, 1e-6, 9e-6) == 0.0
+
+
+def test_rise_time_takes_the_last_rise():
+    # up within 0.1 us, back down to a third at 3 us, up again at 4 us
+    t = np.linspace(0, 10e-6, 10001)
+    current = np.interp(t, [0, 0.1e-6, 3e-6, 3.1e-6, 4e-6, 4.1e-6], [0, 2.5, 2.5, 0.8, 0.8, 2.5])
+    level_time = 4e-6 + 0.1e-6 * (0.9 * 2.5 - 0.8) / (2.5 - 0.8)
+    assert measure.rise_time(t, current, 0.0, 9e-6) == pytest.approx(level_time, rel=1e-3)
+
+
+def test_slow_rise_is_measured_in_full():
+    # a bias that creeps up over 30 us, as leakage alone would start it
+    t = np.linspace(0, 100e-6, 20001)
+    current = 2.5 * np.clip((t - 1e-6) / 30e-6, 0, 1)
+    assert measure.rise_time(t, current, 1e-6, 99e-6) == pytest.approx(27e-6, rel=1e-3)
+
+
+def test_dead_bias_and_bad_start_input_are_errors():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError, match="never started"):
+        measure.rise_time(t, np.full(t.size, 1e-6), 0.0, 9e-6, running=1.0)
+    with pytest.raises(MeasureError, match="not inside the waveform"):
+        measure.rise_time(t, np.full(t.size, 2.0), 0.0, 20e-6)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.rise_time(t, np.where(t > 5e-6, np.nan, 2.0), 0.0, 9e-6)
+    with pytest.raises(MeasureError, match="points"):
+        measure.rise_time(t, np.full(t.size - 1, 2.0), 0.0, 9e-6)
+
+
 # Loop stability
 #
 # Derivation of the probe readings. An amplifier with input impedance Zi (node a to
@@ -275,13 +382,11 @@ def judged_index(value, skip=()):
     return [k for k in range(FIRST, prbs.PATTERN_BITS) if PATTERN[k] == value and k not in skip]
 
 
-def settled_ends():
-    runs = measure._runs(np.array(PATTERN[FIRST:]))
-    ends = {}
-    for value in (0, 1):
-        longest = max(e - s for v, s, e in runs if v == value)
-        ends[value] = [FIRST + e for v, s, e in runs if v == value and e - s == longest]
-    return ends
+def settled_bits():
+    """Judged bits of each value with that value on both sides."""
+    return {value: [k for k in range(FIRST, prbs.PATTERN_BITS - 1)
+                    if PATTERN[k - 1] == PATTERN[k] == PATTERN[k + 1] == value]
+            for value in (0, 1)}
 
 
 def test_delayed_eye_is_found():
@@ -305,14 +410,36 @@ def test_filtered_delayed_eye_is_found():
     assert measure.eye_figures(t, vd, PATTERN, T, FIRST, delay_range=(0.0, 0.0))["bit_errors"] > 0
 
 
-def test_swing_is_taken_at_the_longest_runs():
+def test_swing_is_taken_inside_the_runs():
     t, vd = rc_filtered(*nrz(levels_of(BITS), 1.3, 30e-12), tau=60e-12)
     figures = measure.eye_figures(t, vd, PATTERN, T, FIRST)
-    ends = settled_ends()
-    at = {value: np.mean(np.interp((np.array(ends[value]) + figures["delay_ui"]) * T, t, vd))
+    settled = settled_bits()
+    at = {value: np.mean(np.interp((np.array(settled[value]) + figures["delay_ui"]) * T, t, vd))
           for value in (0, 1)}
     assert figures["swing_mv"] == pytest.approx((at[1] - at[0]) * 1e3, rel=1e-6)
     assert figures["swing_mv"] < 100
+
+
+def test_late_sample_does_not_shrink_the_swing():
+    # Each sample carries 40 mV of its own bit, 5 mV of the bit before and 10 mV of the
+    # bit after, as a sample taken late on the next edge would. Inside a run it reads
+    # 55 mV, while the last bit of a run reads 35 mV. The worst one and zero sit at 25 mV.
+    symbols = [1 if bit else -1 for bit in BITS] + [1]
+    levels = [0.04 * symbols[k] + 0.005 * symbols[k - 1] + 0.01 * symbols[k + 1]
+              for k in range(len(BITS))]
+    levels[0] = 0.0
+    t, vd = nrz(levels, 1.3, 30e-12)
+    figures = measure.eye_figures(t, vd, PATTERN, T, FIRST)
+    assert figures["bit_errors"] == 0
+    assert figures["swing_mv"] == pytest.approx(110, abs=0.01)
+    assert figures["open_pct"] == pytest.approx(100 * 50 / 110, abs=0.01)
+
+
+def test_pattern_without_settled_bits_is_an_error():
+    bits = [k % 2 for k in range(prbs.PATTERN_BITS)]
+    t, vd = nrz(levels_of(bits + [0, 1, 0, 1]), 1.3, 30e-12)
+    with pytest.raises(MeasureError, match="on both sides"):
+        measure.eye_figures(t, vd, bits, T, FIRST)
 
 
 def test_inverted_eye_fails():
@@ -355,8 +482,8 @@ def test_offset_shows_as_jitter_at_zero():
 
 
 def test_worst_samples_in_either_order():
-    ends = settled_ends()
-    skip = set(ends[0] + ends[1])
+    settled = settled_bits()
+    skip = set(settled[0] + settled[1])
     ones, zeros = judged_index(1, skip), judged_index(0, skip)
     for weak_one, strong_zero in ((ones[3], zeros[-3]), (ones[-3], zeros[3])):
         levels = levels_of(BITS)

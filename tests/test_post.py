@@ -111,8 +111,7 @@ def noise_totals_text(skip=()):
     return "\n".join(lines) + "\n"
 
 
-def write_noise_run(folder, skip=()):
-    noise_freq = np.logspace(3, 10, 141)
+def write_noise_run(folder, skip=(), noise_freq=AC_FREQ):
     write_wrdata(folder / "noise.txt", "frequency", noise_freq,
                  {"onoise_spectrum": np.full(noise_freq.size, 2e-9)})
     write_wrdata(folder / "ac.txt", "frequency", AC_FREQ, {"zt": transimpedance(AC_FREQ)})
@@ -124,15 +123,19 @@ def test_noise(tmp_path):
     printed = figures(post("noise", tmp_path))
     assert list(printed)[0] == "in_rms_ua"
     assert printed["in_rms_ua"] == pytest.approx(2e-9 * np.sqrt(5e9) / 1000 * 1e6, rel=1e-3)
+    assert printed["in_whole_rms_ua"] == pytest.approx(2e-9 * np.sqrt(AC_FREQ[-1]) / 1000 * 1e6, rel=1e-3)
 
-    # each device total over the 1 kOhm transimpedance, in uA
-    assert printed["in_m4_ua"] == pytest.approx(0.1, rel=1e-3)
+    # each block total over the 1 kOhm transimpedance, in uA; devices add in power
+    core = [1e-5, 2e-5, 3e-5, 1e-4, 4e-5] + [3e-5] * 4 + [7e-6] + [8e-6] * 4
+    assert printed["in_core_ua"] == pytest.approx(np.sqrt(np.sum(np.square(core))) * 1e3, rel=1e-3)
     assert printed["in_sink_ua"] == pytest.approx(0.09, rel=1e-3)
-    assert printed["in_mp2_ua"] == pytest.approx(0.04, rel=1e-3)
-    # four equal segments add in power
-    assert printed["in_r1_ua"] == pytest.approx(0.06, rel=1e-3)
-    assert printed["in_r3_ua"] == pytest.approx(0.016, rel=1e-3)
+    assert printed["in_replica_ua"] == pytest.approx(0.001, rel=1e-3)
     assert printed["in_post_amplifier_ua"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_noise_sweep_short_of_the_whole_band_fails(tmp_path):
+    write_noise_run(tmp_path, noise_freq=np.logspace(3, 10, 141))
+    assert_fails(post("noise", tmp_path), "short of")
 
 
 def test_noise_without_totals_fails(tmp_path):
@@ -179,6 +182,46 @@ def test_stuck_eye_prints_its_errors_but_no_jitter(tmp_path):
     assert printed["bit_errors"] > 100
 
 
+def supply_response(freq):
+    s, wn = 2j * np.pi * freq, 2 * np.pi * 2e9
+    return 0.8 * wn / 4 * s / (s ** 2 + wn / 4 * s + wn ** 2)
+
+
+def test_psrr(tmp_path):
+    freq = np.logspace(6, 10, 201)
+    write_wrdata(tmp_path / "psrr.txt", "frequency", freq, {"vd": supply_response(freq)})
+    printed = figures(post("psrr", tmp_path))
+    assert list(printed) == ["psrr_max_vv", "psrr_f_max_ghz"]
+    assert printed["psrr_max_vv"] == pytest.approx(0.8, rel=0.01)
+    assert printed["psrr_f_max_ghz"] == pytest.approx(2, rel=0.02)
+
+
+STARTUP_TIME = np.linspace(0, 100.003e-6, 40001)
+
+
+def write_startup_run(folder, ramp_tau=30e-9, held_tau=20e-9, held_final=2.4):
+    # the ramp run rises from the end of the ramp at 1 us, the held run from 0
+    ramp = 2.4 * (1 - np.exp(-np.maximum(STARTUP_TIME - 1e-6, 0) / ramp_tau))
+    held = held_final * (1 - np.exp(-STARTUP_TIME / held_tau))
+    write_wrdata(folder / "startup_ramp.txt", "time", STARTUP_TIME, {"iref": ramp})
+    write_wrdata(folder / "startup_held.txt", "time", STARTUP_TIME, {"iref": held})
+
+
+def test_startup_prints_both_runs(tmp_path):
+    write_startup_run(tmp_path)
+    result = post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [FIGURE.match(line)[1] for line in lines] == ["startup_time_us", "startup_time_us"]
+    values = [float(FIGURE.match(line)[2]) for line in lines]
+    assert values == pytest.approx([0.030 * np.log(10), 0.020 * np.log(10)], rel=0.02)
+
+
+def test_dead_bias_fails(tmp_path):
+    write_startup_run(tmp_path, held_final=1e-4)
+    assert_fails(post("startup", tmp_path), "startup_held.txt: the value ends at")
+
+
 # Runs that must print nothing
 
 @pytest.mark.parametrize("bench, message", [
@@ -187,6 +230,8 @@ def test_stuck_eye_prints_its_errors_but_no_jitter(tmp_path):
     ("loop", "loop_main.txt: no such file"),
     ("dcloop", "dcloop.txt: no such file"),
     ("eye", "eye.txt: no such file"),
+    ("psrr", "psrr.txt: no such file"),
+    ("startup", "startup_ramp.txt: no such file"),
 ])
 def test_missing_file(tmp_path, bench, message):
     assert_fails(post(bench, tmp_path), message)

@@ -101,3 +101,55 @@ With the DC loop's inputs swapped the output sat on one side, and the eye measur
 ## Wire loads counted twice
 
 The parent `apptia_open` carried wire loads on `in` (4 fF) and `vo` (5 fF) that cgff_core already carries for the same runs, and on the bias lines that bias_gen carries. The parent now holds only the runs that no leaf holds.
+
+## Booster starved at low supply
+
+R3 returned to vdd while `in` was held 0.29 V under a copy of x, so the R3 drop was whatever the supply left over: 75 mV at ss_cold and 330 mV at ff_cold, and M3 ran from 0.24 to 1.30 mA. vg2 now comes from a divider between vdd and xq, which puts `in` near 0.23 V at 1.08 V and lets it follow the supply toward 1.32 V only as far as M2's headroom allows. M3 runs from 0.60 to 1.22 mA over the four corners (`signoff sim signoff/apptia_levels.toml op`). M4 moved to half its current density, so that its Vdsat fits under the lower `in`.
+
+## Post-amplifier tails out of saturation
+
+At 1.08 V a stage's load drop, its pair's Vgs and its tail's Vdsat must fit under the level in front of it, and pairs at 75 uA/um needed 0.77 V of Vgs at ss, 0 C. The pairs first went to 25 uA/um with 0.22 V drops, which saturated every tail but cost a GHz at tt, because each stage then loaded the one in front with a pair three times as wide. The pairs now run at 40 uA/um with 0.16 to 0.3 V drops, after the bias stopped growing with temperature (next note).
+
+## Drops that grew toward 85 C
+
+The beta multiplier's current was n Vt ln 8 over an rppd, so every I R drop on an rppd load grew by 19 % from 27 C to 85 C, and ss_hot had 80 mV less headroom than ss_cold. The multiplier's resistor is now rsil, whose +3100 ppm/K cancels Vt's slope, and its current is ten times larger so that the rsil stays a few hundred squares. The headroom margins at ss, 85 C rose from 32 to 52 mV at vo and from 24 to 42 mV at stage 1's output (`op`), which paid for the denser pairs.
+
+## Reference filter on ground
+
+The replica's 5 MHz filter returned to ground, so above 5 MHz ref stood still while vo followed the supply through R1, and the post-amplifier turned a supply ripple into 3.5 V/V of differential signal (`psrr` at tt). Returned to vdd it moved the peak to 4 GHz at the same size. It now returns to a node that follows vdd through an R and C like vo's, which leaves 0.8 V/V at tt near 6 GHz. The row stays open (doc/attempts/supply_rejection.md).
+
+## Dark sink below zero
+
+With 160 uA of standing sink, mean less 3 sigma of the dark sink current over 30 samples was -13 uA at tt and -29 uA at ff_cold, so some dies would keep their open-loop offset in the dark. The sink stands at 240 uA and the replica's at 60 uA.
+
+## DC loop out of reach at 1 mA
+
+At ss, 85 C and 1 mA of photocurrent, a 16-finger sink needs about 0.69 V of gate with `in` at 0.23 V, and the OTA's output cascode PC2 kept only 5 mV of Vds past its Vdsat there. The sink has 20 fingers now (45 mV).
+
+## MIM larger than the kit allows
+
+The 80 by 80 um decap on xr was a single MIM larger than the 5625 um2 the kit allows (rule MIM.g), which the drawing of the core showed. The DC loop's integrator had the same fault. Both are two halves now.
+
+## Low-frequency peaking back at ff_cold
+
+Once the lane's gain rose by 1.5 dB at ff_cold, the DC loop's crossover rose with it and the peaking near 1 MHz reached 1.51 dB. The integrator is 16.9 pF.
+
+## Replica margin at ff_cold
+
+With a quarter of the photodiode as its dummy input, the replica's booster loop had 49.4 deg at ff_cold. An eighth gives 52 deg, and the replica carries only DC.
+
+## Drawn pa_stage1 lost 15 %
+
+The first drawing of the resized stage gave 5.49 GHz at ss_hot in its own bench against 6.44 GHz on the schematic, and the lane lost 6 to 7 % at every corner. The two outputs and the two inputs ran side by side on one metal, which put 1.1 fF between each pair of them, and that coupling counts twice for a differential signal. The outputs and inputs now run on different metals across the pair's contacts (5.60 GHz). Most of what is left is the kit's source and drain strips.
+
+## Eye runs slowed by the extracted netlist
+
+The extracted netlist has a device for every finger. With 2 um fingers in pa_stage1's tail (328 of them, and again in the load copy) and in M4, one eye run at ss_cold had not finished after 11 minutes, against 25 s on the schematic. The tails now use 8 um fingers and M4 4 um fingers, with their diodes to match, and the same run takes under 3 minutes.
+
+## Device probes lost in the extracted core
+
+The `op` and `pa_stage` benches read device currents and Vdsat by instance name, which the extracted netlists do not keep. They run in a configuration of their own on the schematics (`signoff/apptia_levels.toml`), since capacitance moves no DC level. The noise contributions are now by block, as the core's devices have new names.
+
+## Eye swing taken at a late sample
+
+The settled swing was read at the last bit of the longest run at the chosen phase, where the next edge already pulls it, which gave 98 % against 73 % at ss_cold on the first lane. The settled levels now come from bits whose neighbours on both sides equal them.

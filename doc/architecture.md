@@ -1,0 +1,55 @@
+# apptia architecture
+
+apptia is one lane of a photoreceiver front end: a 10 Gb/s transimpedance amplifier on IHP SG13G2, with sg13_lv devices only, from one supply of 1.08 to 1.32 V over 0 to 85 C. A common-gate feedforward core takes the photodiode current, a quarter-scale replica gives the reference level, two resistive-load stages make the output differential, a DC loop sinks the average photocurrent at the input, and a beta multiplier biases every block.
+
+This page is the plan as the project now stands. Its levels and currents come from `signoff sim signoff/apptia_levels.toml op --corner C` on the schematics, and its bandwidths from `signoff sim signoff/apptia.toml ac --corner C` with cgff_core and pa_stage1 drawn and extracted, at the four locked corners.
+
+## Bias
+
+The beta multiplier runs its pMOS pair in weak inversion over an rsil resistor, so its current is n Vt ln 8 / R. Vt rises by 3300 ppm/K and rsil by 3100 ppm/K, so the current is nearly flat over temperature. Every branch of the lane is a mirror of it, and every load is an rppd, so each drop I R moves by about 4 % over the resistor corners and 3 % over 0 to 85 C, and each gain gm R moves only with gm/ID. The current itself follows the rsil corner, from 1.0 mA in M4 at ss_cold to 1.9 mA at ff_cold.
+
+A first version used an rppd in the multiplier. Its current grew by 19 % from 27 C to 85 C and so did every drop, which left ss_hot 80 mV less headroom than ss_cold.
+
+## Level plan of the core
+
+Three drops stack from vdd to ground through the core: R3 (vdd to vy), M1's Vgs (vy to `in`), and the input level, which M4 and the sink need at 0.2 V or more. R3 returns to vdd, so its drop is vdd less `in` less Vgs1, and that drop sets M3's current.
+
+vg2 comes from a divider between vdd and xq (the diode copy of M3), 0.64 of the way up from xq, and `in` = vg2 less Vgs2. At 1.08 V this puts `in` near 0.23 V, as low as M4 allows, so R3 gets the rest (about 0.2 V). Toward 1.32 V, `in` follows the supply at 0.64 V/V until M2 keeps only its Vdsat and 50 mV, which bounds the R3 drop at the fast corner. x and Vgs2 hardly move with temperature at their densities, so neither does `in`. The first lane held `in` 0.29 V under x, which left R3 75 mV at ss_cold and M3 0.24 mA.
+
+M4 runs at 7.3 uA/um (gm/ID 13 at tt), half its first density, so that its Vdsat fits under 0.23 V at ss, 85 C. Mp2 and its vbp diode run at 24 uA/um for the same reason against vdd less x. The DC loop's sink stands at 240 uA in the dark (the replica's at 60 uA), and that current flows through M1 as well.
+
+| Level or current | tt | ss_cold | ss_hot | ff_cold | Needed |
+|---|---|---|---|---|---|
+| in (V) | 0.304 | 0.229 | 0.243 | 0.378 | 0.2, and M4's Vdsat plus 50 mV |
+| x (V) | 0.755 | 0.760 | 0.741 | 0.743 | in plus M2's Vdsat plus 50 mV |
+| vy (V) | 0.954 | 0.895 | 0.878 | 1.013 | in plus Vgs1 |
+| vg2 (V) | 1.017 | 0.946 | 0.936 | 1.088 | under vdd |
+| vo (V) | 0.946 | 0.879 | 0.861 | 1.006 | pa_stage1's pair Vgs plus its tail's Vdsat |
+| I2 (mA) | 0.86 | 0.61 | 0.66 | 1.18 | |
+| I3 (mA) | 0.87 | 0.60 | 0.65 | 1.21 | |
+| I4 (mA) | 1.42 | 1.02 | 1.10 | 1.94 | |
+
+The levels at tt are at 0 C, the lower of the two temperatures that the headroom rows run at every corner. The tightest margins are the stage 2 tail at ss, 85 C (10 mV past its Vdsat), M2 at ff, 85 C, 1.32 V (19 mV past Vdsat plus 50 mV) and M4 at ss, 85 C (26 mV).
+
+## Post-amplifier
+
+A stage's gain is gm/ID times its load drop, and at 1.08 V the drop plus the pair's Vgs plus the tail's Vdsat must fit under vo (stage 1) or under the stage 1 output level (stage 2). A pair at 75 uA/um (gm/ID 6.3) needs 0.77 V of Vgs at ss, 0 C, which leaves no drop at all, so the first lane's tails fell out of saturation at the slow corners. The pairs now run near 40 uA/um (gm/ID about 7.5) with drops of 0.16 V (stage 1) and 0.29 V (stage 2) at tt. The core's R1 is 325 Ohm. Every tail is saturated at every corner and both temperatures, so the stage currents are the bias's.
+
+| Stage | Pair | Tail at tt | Load | Cross capacitors |
+|---|---|---|---|---|
+| pa_stage1 | 18 um a side in 8 fingers | 1.44 mA | 330 Ohm | 25 fF |
+| pa_stage2 | 20 um a side in 8 fingers | 1.74 mA | 330 Ohm | 32 fF |
+
+The tails use 8 um fingers, because the extracted netlist has one device a finger, and 328 fingers in each copy of pa_stage1 made one eye run take over ten minutes.
+
+## Supply rejection
+
+vo hangs from vdd through R1 and follows it through the output node's pole, while the replica's 5 MHz filter holds ref. The filter's capacitor therefore returns to a node, strk, that follows vdd through an rppd and a cap_cmim near vo's time constant. The `psrr` bench gives 0.8 V/V at tt near 6 GHz, against 3.5 V/V with the capacitor on ground. The row of 0.5 V/V stays open, because vo's supply response near 6 GHz also carries the booster loop and M1's drain (doc/attempts/supply_rejection.md).
+
+## Stability
+
+The booster loop's |A2A3| at 100 MHz runs from 4.9 (ss_hot) to 7.6 (ff_cold), against 3.4 to 7.9 in the first lane. The row `booster_gain` bounds it between 3.6, under which the input pole with 0.45 pF falls below 10 GHz at ss, 0 C, and 8.5, over which the margin at ff_cold falls under 50 deg. The replica's dummy input is an eighth of the photodiode and pad (40 fF), because a quarter left its loop 49 deg at ff_cold and the replica carries only DC.
+
+## Bandwidth
+
+With the core and pa_stage1 extracted the lane gives 4.7 GHz at ss_cold, 4.4 GHz at ss_hot, 5.7 GHz at tt and 6.9 GHz at ff_cold, so the bandwidth row is open at the slow corners. At ss_hot the core's output, stage 1 and stage 2 each sit between 5.6 and 7.4 GHz, so no single block sets it. doc/attempts/bandwidth.md gives the three attempts and why resistive-load stages at 1.08 V stop near this figure.
