@@ -45,7 +45,7 @@ layout-plot:
 	for cell in $(DRAWN); do $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd png=doc/plots/layout_$$cell.png -r layout/$$cell.py || exit 1; done
 
 # each block's shortest bench at the crossings, outside CI, into doc/crossings.md
-crossings: setup
+crossings: setup layout
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) -m apptia.crossings
 
 pytest: setup

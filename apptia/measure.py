@@ -18,6 +18,10 @@ class MeasureError(ValueError):
     """A figure that cannot be measured from the data given."""
 
 
+class NotStarted(MeasureError):
+    """A bias that is still dead at the end of its run."""
+
+
 # Input checks
 
 def _vector(values, name, dtype):
@@ -261,6 +265,17 @@ def loop_margin(freq, vx1, ip1, vx2, ip2):
     return {"pm_deg": float(margin), "f_cross_hz": f_cross}
 
 
+def _waveform(t, value, name):
+    """Time and one real trace of equal length, at least two points."""
+    t = _real_array(t, "time")
+    value = _real_array(value, name)
+    if value.shape != t.shape:
+        raise MeasureError(f"{name} has {value.size} points, time has {t.size}")
+    if t.size < 2:
+        raise MeasureError(f"{t.size} time points, at least 2 needed")
+    return t, value
+
+
 # Start-up
 
 def rise_time(t, value, start, end, fraction=0.9, running=0.0):
@@ -269,12 +284,7 @@ def rise_time(t, value, start, end, fraction=0.9, running=0.0):
     The value at end must reach running, because a bias that never started has no final
     value to settle to. A value that already stands above the level at start gives zero.
     """
-    t = _real_array(t, "time")
-    value = _real_array(value, "value")
-    if value.shape != t.shape:
-        raise MeasureError(f"value has {value.size} points, time has {t.size}")
-    if t.size < 2:
-        raise MeasureError(f"{t.size} time points, at least 2 needed")
+    t, value = _waveform(t, value, "value")
     if np.any(np.diff(t) < 0):
         raise MeasureError("time steps backward")
     if not t[0] <= start < end <= t[-1]:
@@ -283,8 +293,8 @@ def rise_time(t, value, start, end, fraction=0.9, running=0.0):
 
     final = float(np.interp(end, t, value))
     if final < running:
-        raise MeasureError(f"the value ends at {final:g}, under the {running:g} of a running bias, "
-                           f"so it never started")
+        raise NotStarted(f"the value ends at {final:g}, under the {running:g} of a running bias, "
+                         f"so it never started")
     level = fraction * final
 
     # Working copy from start to end, with both ends placed exactly
@@ -343,12 +353,7 @@ def _zero_crossings(t, vd):
 
 def eye_figures(t, vd, bits, bit_time, first_bit_index, delay_range=(1.0, 2.0)):
     """bit_errors, open_pct, swing_mv, jitter_pp_ps and delay_ui of a differential NRZ output."""
-    t = _real_array(t, "time")
-    vd = _real_array(vd, "vd")
-    if vd.shape != t.shape:
-        raise MeasureError(f"vd has {vd.size} points, time has {t.size}")
-    if t.size < 2:
-        raise MeasureError(f"{t.size} time points, at least 2 needed")
+    t, vd = _waveform(t, vd, "vd")
     order = np.argsort(t, kind="stable")
     t, vd = t[order], vd[order]
 

@@ -87,6 +87,11 @@ def startup(folder):
         try:
             delay = measure.rise_time(t, data["iref"], start, STARTUP_FINAL_S,
                                       running=STARTUP_RUNNING_UA)
+        except measure.NotStarted as error:
+            # A bias still dead at the end has taken at least the whole run, which is the
+            # figure printed, so the row fails on it rather than on a missing value.
+            print(f"apptia.post startup: {name}: {error}", file=sys.stderr)
+            delay = STARTUP_FINAL_S - start
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{name}: {error}") from None
         figures.append(("startup_time_us", delay * 1e6))

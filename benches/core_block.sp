@@ -15,7 +15,7 @@ xcore in out y y vbn vbp vg2 xr vdd 0 cgff_core
 * photocurrent sink
 * In the lane the DC loop drives this gate until vo meets the replica level. The search
 * below finds that gate voltage instead, so the core sits at its closed-loop operating point.
-xmsink in gate 0 0 sg13_lv_nmos w=32u l=0.26u ng=16
+xmsink in gate 0 0 sg13_lv_nmos w=40u l=0.26u ng=20
 vgate gate 0 dc 0.5
 
 * replica level on the other input, as in the lane

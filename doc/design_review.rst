@@ -16,42 +16,42 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - At the first levels M1 sat at gm/ID 13.7 and 122 um, whose Cgd pulled the core output pole to 3.7 GHz.
      - high
      - M2, M3 and the post-amplifier near gm/ID 6 to 8, M1 near 10, every pole budgeted from the gm/ID tables with Miller parts.
-     - ``op`` prints gm/ID of M1 to M4 (9.6, 8.1, 6.8, 10.2 at tt). ``ac`` bandwidth 6.28 GHz at tt, 4.56 GHz at ss_cold (listed as open).
+     - ``op`` prints gm/ID of M1 to M4 (10.2, 8.5, 6.4, 14.1 at tt, 0 C). ``ac`` bandwidth 5.76 GHz at tt, 4.42 GHz at ss_hot, extracted (open, three attempts).
    * - DR2
      - A post-amplifier stage at 1 mA and gain 1.6 self-loads to a 9.2 GHz pole.
      - high
-     - Stages at 1.8 and 2.1 mA with cross capacitors larger than Cgd. A 12 GHz pole a stage at 1.5 mA is out of reach, so the two stages give 6.6 GHz at tt.
-     - ``pa_stage`` prints each stage's gain and pole at every corner. Row ``post_amplifier_gain``: 11.2 dB at tt, 7.9 dB at ss_hot.
+     - Stages at 1.4 and 1.7 mA at tt with cross capacitors three times Cgd. A 12 GHz pole a stage is out of reach at 1.08 V (DR17, ``doc/attempts/bandwidth.md``), so the two stages give 5.9 GHz at tt.
+     - ``pa_stage`` prints each stage's gain and pole at every corner (1.9 and 2.1, 7.3 and 7.6 GHz at tt). Row ``post_amplifier_gain``: 11.9 dB at tt, 8.8 dB at ss_hot.
    * - DR3
      - At ss_hot I1 R1 grows, vo falls to 0.47 to 0.66 V and the pa_stage1 tail leaves saturation.
      - high
-     - R2 returned to xr, Mp2 supplies M2, PTAT bias, every level held at all four corners. The pa_stage1 tail still leaves saturation at the slow corners.
-     - ``op`` rows ``headroom_vo`` (+20.7 mV at tt, -90.4 mV at ss_hot, open) and ``headroom_o1`` (+16.2 mV at tt, -48.1 mV at ss_hot, open).
+     - R2 returned to xr, Mp2 supplies M2, every level held at all four corners. The first lane's tails still left saturation at the slow corners, which DR17 mended.
+     - ``apptia_levels`` rows ``headroom_vo`` and ``headroom_o1``, at 0 C and 85 C: 27.3 and 10.4 mV at worst (ss, 85 C).
    * - DR4
      - M2's current was the small difference of the R2 current and a bleeder and spanned 0.1 to 1.9 times typical.
      - high
      - No bleeder. Mp2 sets M2's current from bias_gen.
-     - ``op`` prints I2 (0.88 mA at tt) and A2A3 (-5.9 at tt). ``loop`` margin 65.6 deg at tt, 52.7 deg at ff_cold.
+     - ``op`` prints I2 (0.86 mA at tt, 0 C) and A2A3 (-6.9 at tt, 0 C). ``loop`` margin 63.8 deg at tt, 56.1 deg at ff_cold.
    * - DR5
      - A dead bias leaves the lane drawing vdd/R3, so a supply-current start-up row passes a dead lane.
      - high
      - The start-up row measures transimpedance from a 100 uA pulse after the supply ramp.
-     - ``startup`` 60.9 dBOhm at tt, 58.8 dBOhm at ss_hot. The planted fault ``no_startup`` is caught.
+     - ``startup`` 60.8 dBOhm at tt, 58.5 dBOhm at ss_hot. The planted fault ``no_startup`` is caught (through ``startup_time``, DR20).
    * - DR6
      - A plain OTA pair at 10 uA a side has Gm of 30 to 55 uS, which moves the cutoff to 3 to 6 MHz and leaves 18 to 73 mV of offset.
      - high
      - Folded-cascode OTA with a 0.26 uA tail, Gm near 2.9 uS, gain 240 to 1260 (a hand run of the OTA's own deck at each corner), integrator held at the standing level while open.
-     - ``dcloop`` margin 83.5 deg at tt. ``ac`` low cutoff 0.18 MHz at tt, 0.28 MHz at ff_cold. ``offset`` closed at 0.5 mA: 5.5 mV (3 sigma of 30 samples).
+     - ``dcloop`` margin 84.1 deg at tt, 79.9 deg at ff_cold. ``ac`` low cutoff 0.17 MHz at tt, 0.32 MHz at ff_cold. ``offset`` closed at 0.5 mA: 5.4 mV (3 sigma of 30 samples).
    * - DR7
      - The 20 uA standing sink cannot cover the dark offset, so about one lane in seven saturates in the dark.
      - medium
-     - Standing sink of 160 uA (replica 40 uA). 80 uA was not enough, because the dark offset is about 57 uA of input current (sigma), not 18 uA.
+     - Standing sink of 240 uA (replica 60 uA). 80 uA was not enough, because the dark offset is about 57 uA of input current (sigma), not 18 uA, and 160 uA left mean less 3 sigma below zero (DR21).
      - ``offset`` row ``offset_dark``: 5.3 mV (3 sigma of 30 samples at tt).
    * - DR8
      - The channel delay is 1.1 to 1.3 bit times, so the last bit falls after the run and a phase search inside each bit's own slot samples late.
      - medium
      - The run lasts 4 bit times past the pattern, and delay and phase are searched together.
-     - Measurement test with a 1.3 bit-time delay (``tests/test_measure.py``). ``eye`` delay 1.33 bit times at tt, no bit errors at any corner.
+     - Measurement test with a 1.3 bit-time delay (``tests/test_measure.py``). ``eye`` delay 1.47 bit times at tt, no bit errors at any corner.
    * - DR9
      - Writing the model's input as gm1(1 + A2A3) puts the input pole in the right half-plane.
      - medium
@@ -60,33 +60,33 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
    * - DR10
      - The replica holds a full M1-M3 loop that no bench probed.
      - medium
-     - ``apptia_open`` brings out the replica's g1 and vy. The replica carries a quarter of the sink's drain and a quarter of the pa_stage1 input.
-     - ``loop`` row ``phase_margin_replica``: 61.8 deg at tt, 49.5 deg at ff_cold (open).
+     - ``apptia_open`` brings out the replica's g1 and vy. The replica carries a quarter of the sink's drain and a quarter of the pa_stage1 input, and an eighth of the photodiode as its dummy input.
+     - ``loop`` row ``phase_margin_replica``: 60.5 deg at tt, 52.8 deg at ff_cold.
    * - DR11
      - The noise budget left out the Miller part of the input capacitance and the noise of nodes x and y.
      - medium
-     - Noise budgeted with the real input capacitance and the x and y terms, R3 at 283 Ohm.
-     - ``noise`` 2.13 uA at tt, 2.17 uA at ss_hot, with contributions printed (Mp2 1.18, M4 1.04, post-amplifier 0.79, sink 0.64, R1 0.52 uA at tt).
+     - Noise budgeted with the real input capacitance and the x and y terms, R3 at 283 Ohm. The drawn core's devices are renamed in its extracted netlist, so contributions are printed by block.
+     - ``noise`` 2.46 uA at tt, 2.50 uA at ff_cold, with contributions printed (core 2.13, post-amplifier 0.80, sink 0.71 uA at tt).
    * - DR12
      - The locked configuration is of kind models, whose checks hold no DRC, LVS or extraction.
      - medium
      - Each drawn leaf gets a configuration of kind analog of its own.
-     - Not built yet: the layouts of cgff_core and pa_stage1 are on the pending list.
+     - ``signoff/cgff_core.toml`` and ``signoff/pa_stage1.toml``: DRC clean, LVS matched, extracted. Their bandwidth rows are open (DR17).
    * - DR13
      - With M2's gate at vdd, at 1.32 V the input rises to x and M2 loses saturation, and no locked corner combines 1.32 V with 85 C.
      - high
-     - vg2 comes from a copy of M2 stacked 0.29 V under a copy of M3's level, so x stays above the input and vg2 nears vdd only at low supply.
-     - ``op`` row ``headroom_m2`` at 0 C and 85 C on every corner: 80.9 mV at tt and 0 C, 97.7 mV at ff_cold and 0 C, 146.7 mV at 1.32 V and 85 C (ff).
+     - vg2 first came from a copy of M2 stacked 0.29 V under a copy of M3's level. It now comes from a divider between vdd and that copy (DR17), and the input follows the supply at about 0.64 V/V, which keeps M2's headroom at 1.32 V.
+     - ``apptia_levels`` row ``headroom_m2`` at 0 C and 85 C on every corner: 72.2 mV at ff and 0 C, 19.4 mV at ff, 85 C, 1.32 V.
    * - DR14
      - The start-up run passes even without a start-up circuit, because the supply ramp's displacement current starts the multiplier.
      - high
      - A second run holds the multiplier at zero current with the supply at its final value, and both runs are judged.
-     - ``startup`` prints both runs. With the start-up device removed the held run gives -62 dBOhm at ss_cold (``signoff sim`` on a patched copy), and the planted fault is caught.
+     - ``startup`` prints both runs. With the start-up device removed the held run gives -200 dBOhm (no step) at ss_cold and takes 25 us to start at tt (``signoff sim`` on a patched copy), and the planted fault is caught.
    * - DR15
      - Jitter measured at the mid level hides the spread at the real decision threshold when the output has an offset.
      - medium
      - Jitter is measured at outp - outn = 0, the threshold of the bit decisions.
-     - Measurement test with a known offset and finite edges. ``eye`` jitter 5.2 ps at tt, 12.9 ps at ss_cold.
+     - Measurement test with a known offset and finite edges. ``eye`` jitter 11.6 ps at tt, 17.2 ps at ss_cold.
    * - DR16
      - A model far below the transistors passes an agreement row that has only a maximum.
      - medium
@@ -96,72 +96,72 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The booster's current was what R3's drop allowed, and the post-amplifier's what its starved tails allowed: M3 ran from 0.24 to 1.30 mA, A2A3 from -3.4 to -7.9, and the lane's supply current from 4.6 to 9.5 mA over the four corners.
      - high
      - vg2 from a divider between vdd and xq puts ``in`` near 0.23 V at 1.08 V and bounds the R3 drop at 1.32 V. The multiplier's resistor is rsil, so the current is nearly flat over temperature. The post-amplifier pairs run at 40 uA/um, so every tail is saturated.
-     - ``apptia_levels`` row ``booster_gain`` (3.6 to 8.5 at every corner, 0 and 85 C): {DR17}.
+     - ``apptia_levels`` row ``booster_gain`` (3.6 to 8.5 at every corner, 0 and 85 C): |A2A3| from 4.9 (ss, 85 C) to 7.6 (ff, 0 C), I3 from 0.62 to 1.24 mA, every headroom row met at 0 C and 85 C (least 9.6 mV).
    * - DR18
      - The eye's settled swing was taken at the last bit of the longest run, where the next edge already pulls it: 98 % against 73 % at ss_cold.
      - high
      - The settled levels come from bits whose neighbours on both sides equal them.
-     - Measurement test ``test_late_sample_does_not_shrink_the_swing``. ``eye`` opening {DR18}.
+     - Measurement test ``test_late_sample_does_not_shrink_the_swing``. ``eye`` opening 62.4 % at ss_hot, 71.0 % at ss_cold, 92.5 % at tt, extracted.
    * - DR19
      - The noise row integrates only to 5 GHz, while the decision circuit sees the whole band: 2.77 uA at tt and 3.18 uA at ff_cold over the whole band.
      - high
      - The locked row keeps its band. ``in_whole_rms_ua`` integrates the output noise swept to 40 GHz over the same transimpedance, with a stretch row of 3 uA.
-     - ``noise`` row ``noise_whole_band`` (stretch): {DR19}.
+     - ``noise`` row ``noise_whole_band`` (stretch): 2.97 uA at tt, 3.38 uA at ff_cold (missed there, stretch).
    * - DR20
      - Without its start-up device the held multiplier leaves the zero state by leakage in 34 us at tt, so the start-up row caught the fault only at ss_cold.
      - high
      - A row on the time the multiplier's current takes to reach 90 % of its final value, at most 2 us.
-     - ``startup`` row ``startup_time``: {DR20}. The planted fault ``no_startup`` now aims at this row.
+     - ``startup`` row ``startup_time``: 0.27 us at worst (ss_cold). With the device removed the held run takes 25 us at tt and counts as the whole 100 us at ss_cold, and the fault is caught. The planted fault ``no_startup`` now aims at this row.
    * - DR21
      - With the loop closed in the dark, mean less 3 sigma of the sink current was 14 uA at tt and -7.6 uA at ff_cold.
      - high
      - The sink stands at 240 uA (the replica's at 60 uA).
-     - ``offset`` row ``sink_dark_range``, 30 samples at every corner: {DR21}.
+     - ``offset`` row ``sink_dark_range``, 30 samples at every corner: 247 uA at worst (ss_cold).
    * - DR22
      - The post-amplifier tails missed saturation by 41 and 43 mV at tt and 85 C, but their rows ran at 27 C only.
      - medium
      - Every headroom row runs at 0 C and 85 C at each corner.
-     - ``apptia_levels`` rows ``headroom_vo`` and ``headroom_o1``: {DR22}.
+     - ``apptia_levels`` rows ``headroom_vo`` and ``headroom_o1``: 27.3 and 10.4 mV at ss, 85 C.
    * - DR23
      - The DC loop OTA's P1 and P2 sat at 0.200 V against a Vdsat of 0.205 V at tt, N1 and N2 at 0.123 V against 0.141 V.
      - medium
      - PDC at L = 16 um and NDC at L = 32 um give them room.
-     - ``apptia_levels`` rows ``headroom_ota_p`` and ``headroom_ota_n``: {DR23}.
+     - ``apptia_levels`` rows ``headroom_ota_p`` and ``headroom_ota_n``: 38.0 and 9.6 mV at ss, 0 C.
    * - DR24
      - vo follows the supply through R1 while ref was filtered to ground, so a supply ripple became differential signal.
      - high
      - The replica's filter returns to a node that follows vdd through an R and C like vo's.
-     - ``psrr`` row ``supply_rejection`` (0.5 V/V): {DR24}, open with three attempts.
+     - ``psrr`` row ``supply_rejection`` (0.5 V/V): 0.67 V/V at tt, 1.10 V/V at ff_cold, open with three attempts.
    * - DR25
      - At ss, 85 C and 1 mA of photocurrent the 16-finger sink needs 0.69 V of gate, and the OTA's output cascode PC2 kept 5 mV of Vds past its Vdsat there.
      - medium
      - A 20-finger sink.
-     - ``apptia_levels`` row ``headroom_ctl_1ma``: {DR25}.
+     - ``apptia_levels`` row ``headroom_ctl_1ma``: 48.9 mV at ss, 85 C.
    * - DR26
      - At ff, 85 C and 1.08 V the first revised plan left both tails out of saturation (vo near 0.74 V), a crossing that no locked corner names.
      - medium
      - The temperature-flat bias lowers the drops at 85 C.
-     - ``make crossings``, corner ff_hot_low: {DR26}.
+     - ``make crossings``, corner ff_hot_low: the stage 1 tail 7.8 mV past saturation, the stage 2 tail 15.9 mV short at 85 C, listed.
    * - DR27
      - The tails ran at a larger Vds than their diodes and carried about 20 % more than the mirror ratio, and the cell comments gave stale currents and densities.
      - low
      - Comments rewritten from the operating point. The power row holds with the real currents.
-     - ``eye`` row ``power`` at tt: {DR27}.
+     - ``eye`` row ``power`` at tt: 8.58 mW.
    * - DR28
      - Peaking had no budget, and 55 deg of booster margin at ff_cold with larger cross capacitors came near 1.5 dB.
      - medium
      - Stage 2's cross capacitors went from 4.5 to 3.5 times Cgd, and the integrator to 16.9 pF for the low-frequency side.
-     - ``ac`` row ``peaking``: {DR28}.
+     - ``ac`` row ``peaking``: 1.32 dB at ff_cold. At ff, 1.32 V with high-value passives (a crossing) 1.84 dB, listed.
    * - DR29
      - The supply-tracking node was claimed to match vo's time constant without a figure.
      - low
      - Its capacitor was chosen by sweeping it from 6 to 12 um at tt, ss_hot and ff_cold (8.5 um best).
-     - ``psrr`` at every corner: {DR24}.
+     - ``psrr`` at every corner: 0.67 V/V at tt, 1.10 V/V at ff_cold.
    * - DR30
      - M4 at gm/ID 13 adds to the noise, and the plan gave no noise budget.
      - low
      - Noise is printed by block at every corner.
-     - ``noise`` row ``noise``: {DR30}.
+     - ``noise`` row ``noise``: 2.46 uA at tt and 2.50 uA at ff_cold, of which the core's devices give 2.13 and 2.18 uA.
    * - DR31
      - The divider was said to sit 0.58 of the way up, which holds only from x; from xq it is 0.64.
      - low

@@ -217,9 +217,13 @@ def test_startup_prints_both_runs(tmp_path):
     assert values == pytest.approx([0.030 * np.log(10), 0.020 * np.log(10)], rel=0.02)
 
 
-def test_dead_bias_fails(tmp_path):
+def test_dead_bias_counts_the_whole_run(tmp_path):
     write_startup_run(tmp_path, held_final=1e-4)
-    assert_fails(post("startup", tmp_path), "startup_held.txt: the value ends at")
+    result = post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "startup_held.txt: the value ends at" in result.stderr
+    values = [float(FIGURE.match(line)[2]) for line in result.stdout.splitlines()]
+    assert values == pytest.approx([0.030 * np.log(10), 99.999], rel=0.02)
 
 
 # Runs that must print nothing

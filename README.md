@@ -2,9 +2,9 @@
 
 apptia is one lane of a photoreceiver front end for a short-reach parallel multimode link: a 10 Gb/s transimpedance amplifier on IHP SG13G2, with sg13_lv devices only, from one 1.2 V supply (1.08 to 1.32 V, 0 to 85 C). It turns the current of a PIN photodiode into a differential voltage for the limiting amplifier that follows.
 
-The input stage is a common-gate feedforward core. M1 is the common-gate input device and M4 its current source. A pass transistor, M2, carries the input up to node x, where it drives the booster M3, and M3 drives the gate of M1. Because M3 sees x instead of the input, the input can sit only a saturation voltage above ground, and M1, M2 and M3 each keep about half a volt across gate and drain at 1.08 V. The booster loop lowers the input impedance by 1 + |A2A3| at the same current, which moves the pole of the 320 fF photodiode and pad up into the signal band. The gate of M2 (vg2) is stacked on a copy of M3's level, so x stays about 0.29 V above the input at every supply and temperature.
+The input stage is a common-gate feedforward core. M1 is the common-gate input device and M4 its current source. A pass transistor, M2, carries the input up to node x, where it drives the booster M3, and M3 drives the gate of M1. Because M3 sees x instead of the input, the input can sit only a saturation voltage above ground, and M1, M2 and M3 each keep about half a volt across gate and drain at 1.08 V. The booster loop lowers the input impedance by 1 + |A2A3| at the same current, which moves the pole of the 320 fF photodiode and pad up into the signal band. The gate of M2 (vg2) comes from a divider between vdd and a copy of M3's level, which holds the input near 0.23 V at 1.08 V and lets it follow the supply only as far as M2's headroom allows. R3 takes what is left, so M3's current stays within a factor of two over the corners.
 
-A quarter-scale replica of the core sets the reference level through a 5 MHz low-pass. Two resistive-load post-amplifier stages make the output differential. A DC cancellation loop senses the outputs, integrates them and sinks the average photocurrent at the input through an nMOS device. A PTAT beta multiplier with start-up biases every block.
+A quarter-scale replica of the core sets the reference level through a 5 MHz low-pass, whose capacitor returns to a node that follows the supply as the core's output does. Two resistive-load post-amplifier stages make the output differential. A DC cancellation loop senses the outputs, integrates them and sinks the average photocurrent at the input through an nMOS device. A beta multiplier over an rsil resistor, with start-up, biases every block with a current that hardly moves over temperature, so every I R drop on the rppd loads stays within a few percent over the corners.
 
 ```
                +-------------+ vo  +-----------+   +-----------+ outp
@@ -30,33 +30,53 @@ A quarter-scale replica of the core sets the reference level through a 5 MHz low
 
 ## Results
 
-The figures below come from `signoff run signoff/apptia.toml`, on the transistor schematics with estimated wire loads (no block is drawn yet), at the four locked corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C). The offset rows are 30 fixed-seed mismatch samples at tt. The bandwidth row asks for the extracted core, so its schematic figure is only a first reading.
+The figures below come from `signoff run` on each configuration, at the four locked corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C). In the lane rows cgff_core and pa_stage1 run as their extracted layouts (capacitance only), and the other blocks as schematics with estimated wire loads. The rows on levels and headroom run on the schematics in `signoff/apptia_levels.toml`, at 0 C and 85 C at each corner. The offset rows are 30 fixed-seed mismatch samples at tt, and the dark sink row 30 samples at every corner.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Bit errors, PRBS7 (tt) | 0 | 0 | 0 (tt) | met |
-| Bit errors, PRBS7 | 0 | 0 | 0 (every corner) | met |
-| Transimpedance at 100 MHz | at least 57 dBOhm | 60.8 | 58.7 (ss_hot) | met |
-| -3 dB bandwidth | at least 5 GHz | 6.28 | 4.56 (ss_cold) | missed at ss_cold and ss_hot |
-| -3 dB bandwidth, stretch | at least 7 GHz | 6.28 | 4.56 (ss_cold) | stretch, missed |
-| Peaking | at most 1.5 dB | 0.88 | 1.17 (ff_cold) | met |
-| Low cutoff | at most 1 MHz | 0.18 | 0.28 (ff_cold) | met |
-| Input noise, 1 kHz to 5 GHz | at most 3 uA | 2.13 | 2.17 (ss_hot) | met |
-| Input noise, stretch | at most 2 uA | 2.13 | 2.17 (ss_hot) | stretch, missed |
-| Booster loop phase margin | at least 50 deg | 65.6 | 52.7 (ff_cold) | met |
-| DC loop phase margin | at least 50 deg | 83.5 | 80.7 (ff_cold) | met |
-| Replica booster phase margin | at least 50 deg | 61.8 | 49.5 (ff_cold) | missed at ff_cold |
-| Start-up, transimpedance after ramp and after a held dead bias | at least 57 dBOhm | 60.9 | 58.8 (ss_hot) | met |
-| Eye opening | at least 60 % | 96.1 | 96.1 (tt) | met |
-| Jitter at the decision threshold | at most 20 ps | 5.2 | 12.9 (ss_cold) | met |
-| Power | at most 9.5 mW | 8.77 | tt only | met |
-| Offset, loop closed, 0.5 mA | within 10 mV (3 sigma) | 5.5 | tt only | met |
-| Offset, loop open, dark (sigma) | no limit | 50.5 | tt only | printed |
-| Model against transistors | at most 10 % | | | model not built yet |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Bit errors, PRBS7 | 0 | 0 | 0 | 0 | 0 | met |
+| Transimpedance at 100 MHz (dBOhm) | at least 57 | 60.7 | 59.5 | 58.4 | 62.2 | met |
+| -3 dB bandwidth, extracted (GHz) | at least 5 | 5.76 | 4.75 | 4.42 | 7.03 | missed at ss_cold and ss_hot, open |
+| -3 dB bandwidth, stretch (GHz) | at least 7 | 5.76 | 4.75 | 4.42 | 7.03 | stretch |
+| Peaking (dB) | at most 1.5 | 0.85 | 0.68 | 0.54 | 1.32 | met |
+| Low cutoff (MHz) | at most 1 | 0.17 | 0.12 | 0.07 | 0.32 | met |
+| Input noise, 1 kHz to 5 GHz (uA) | at most 3 | 2.46 | 2.21 | 2.41 | 2.50 | met |
+| Input noise, stretch (uA) | at most 2 | 2.46 | 2.21 | 2.41 | 2.50 | stretch |
+| Booster loop phase margin (deg) | at least 50 | 63.8 | 72.9 | 82.7 | 56.1 | met |
+| Replica booster phase margin (deg) | at least 50 | 60.5 | 68.8 | 77.6 | 52.8 | met |
+| DC loop phase margin (deg) | at least 50 | 84.1 | 85.8 | 87.1 | 79.9 | met |
+| Start-up, transimpedance after ramp and held dead bias (dBOhm) | at least 57 | 60.8 | 59.6 | 58.5 | 62.3 | met |
+| Eye opening (%) | at least 60 | 92.5 | 71.0 | 62.4 | 97.6 | met |
+| Jitter at the decision threshold (ps) | at most 20 | 11.6 | 17.2 | 15.4 | 4.3 | met |
+| Power (mW) | at most 9.5 | 8.58 | | | | met, tt only |
+| Offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | 5.4 | | | | met, tt only |
+| Offset, loop open, dark (mV, sigma) | no limit | 43.2 | | | | printed |
+| Model against transistors | at most 10 % | | | | | model not built yet |
 
-The project adds rows of its own from the design review: the dark offset with the loop closed (5.3 mV, 3 sigma), the gain of the two post-amplifier stages (11.2 dB at tt, 7.9 dB at ss_hot, at least 7.5 dB) and the headroom of every level at every corner. The headroom of the pa_stage1 tail (-90 mV at ss_hot) and of the pa_stage2 tail (-48 mV at ss_hot) is missed at the slow corners. Every row that is missed, and every part not built yet, stands in `signoff/pending` with its best figure and reason.
+The project's own rows:
 
-Plots of the typical corner are in `doc/plots` (made by `make plots`): the transimpedance (`ac_tt.png`), the PRBS7 eye (`eye_tt.png`) and the gm/ID tables the devices were sized from (`gmid_tt.png`).
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Offset, loop closed, dark (mV, 3 sigma) | within 10 | 5.3 | | | | met |
+| Dark sink current, mean less 3 sigma (uA) | at least 0 | 338 | 247 | 258 | 455 | met |
+| Whole-band input noise (uA) | at most 3 | 2.97 | 2.45 | 2.66 | 3.38 | stretch |
+| Start-up time of the bias (us) | at most 2 | 0.14 | 0.27 | 0.23 | 0.08 | met |
+| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.67 | 0.51 | 0.51 | 1.10 | missed, open |
+| Post-amplifier gain (dB) | at least 7.5 | 11.9 | 10.1 | 8.8 | 14.1 | met |
+| Booster loop gain, the lesser of 0 and 85 C | 3.6 to 8.5 | 5.9 | 4.9 | 4.9 | 6.2 | met (7.6 at ff_cold, 0 C) |
+| Least headroom margin (mV) | at least 0 | 32 | 9.6 | 9.6 | 19.4 | met |
+| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 6.90 | 5.64 | 5.17 | 8.65 | missed, open |
+| Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 6.79 | 5.87 | 5.73 | 7.84 | missed, open |
+
+The least headroom margin is the lowest of the eleven headroom rows over both temperatures at each corner (so ss_cold and ss_hot, which differ only in temperature, share it): the OTA's mirror at 0 C at tt and at 1.08 V, and M2 at 85 C at ff_cold. The stage 2 tail keeps 10.4 mV at 1.08 V and 85 C.
+
+The input noise is the output noise integrated from 1 kHz to 5 GHz, divided by the transimpedance at 100 MHz. The whole-band input noise is the output noise integrated from 1 kHz to the end of a sweep past 20 GHz (40 GHz here), divided by the same transimpedance, and it is the figure the datasheet's sensitivity will use, because the decision circuit sees the whole band.
+
+The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 6.46 GHz at tt, 5.35 GHz at ss_cold, 5.00 GHz at ss_hot and 7.81 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 10 to 12 %. Why the bandwidth row stays open is in `doc/attempts/bandwidth.md`, and the supply rejection's in `doc/attempts/supply_rejection.md`. Both drawn cells pass DRC and LVS. cgff_core takes 12,800 um2, most of it decoupling, and pa_stage1 930 um2.
+
+The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), and returning one of pa_stage1's cross capacitors to the wrong output in its layout script (`pa1_cross_cap_swapped`, LVS).
+
+Plots of the typical corner are in `doc/plots` (made by `make plots`): the transimpedance (`ac_tt.png`), the PRBS7 eye (`eye_tt.png`), the gm/ID tables the devices were sized from (`gmid_tt.png`) and the two layouts (`layout_cgff_core.png`, `layout_pa_stage1.png`). The crossings that the specification's ranges allow are in `doc/crossings.md`, misses included.
 
 ## Use
 
@@ -64,18 +84,29 @@ Two commands do all the set-up on a fresh machine, including a Python virtual en
 
 | Command | What it does |
 |---|---|
-| `make` | runs the typical channel (`ac` and `eye` at tt) and prints its table |
-| `make test` | what CI runs: gm/ID tables, the measurement tests, `signoff run` on every configuration in `signoff/`, then the open list |
+| `make` | draws the two cells and runs the typical channel (`ac` and `eye` at tt), then prints its table |
+| `make test` | what CI runs: gm/ID tables, the Python tests, the drawn cells, `signoff run` on every configuration in `signoff/`, then the open list |
 
-The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Other targets: `make layout` writes `build/gds/`, `make plots` remakes the plots in `doc/plots`, and `make crossings` runs the crossings into `doc/crossings.md` (outside CI, about five minutes).
+
+The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/apptia.toml` | models | every locked row and the lane rows of the project, with cgff_core and pa_stage1 extracted (capacitance only) and the other blocks on their schematics with estimated wire loads |
+| `signoff/apptia_levels.toml` | models | operating point, headroom and booster gain, on the schematics, because the extracted netlists do not keep the device names these rows read and capacitance moves no DC level |
+| `signoff/cgff_core.toml` | analog | the drawn core: DRC, LVS, extraction and its own bandwidth row |
+| `signoff/pa_stage1.toml` | analog | the drawn first stage: DRC, LVS, extraction, its own bandwidth row and the planted layout fault |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a file: the leaves and the two parents (`apptia_open` with every loop cut brought out, `apptia` with them tied) |
+| layout | one KLayout script a drawn cell (cgff_core, pa_stage1) |
 | benches | ngspice decks, the photodiode model, the next-stage load, the PRBS7 stimulus (generated by `python3 -m apptia.prbs 0 in`) |
-| apptia | Python: gm/ID tables, measurements, PRBS7 stimulus, plots |
-| signoff | the locked limits copy, the configuration, the pending list |
+| apptia | Python: gm/ID tables, measurements, PRBS7 stimulus, plots, the crossings report |
+| signoff | the locked limits copy, the configurations, the pending list |
+| crossings | the configurations that add the crossing corners, outside CI |
 | tests | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
-| doc | design review, failure notes, plots |
+| doc | architecture, design review, failure notes, attempts on open rows, crossings, plots |

@@ -14,22 +14,22 @@ A first version used an rppd in the multiplier. Its current grew by 19 % from 27
 
 Three drops stack from vdd to ground through the core: R3 (vdd to vy), M1's Vgs (vy to `in`), and the input level, which M4 and the sink need at 0.2 V or more. R3 returns to vdd, so its drop is vdd less `in` less Vgs1, and that drop sets M3's current.
 
-vg2 comes from a divider between vdd and xq (the diode copy of M3), 0.64 of the way up from xq, and `in` = vg2 less Vgs2. At 1.08 V this puts `in` near 0.23 V, as low as M4 allows, so R3 gets the rest (about 0.2 V). Toward 1.32 V, `in` follows the supply at 0.64 V/V until M2 keeps only its Vdsat and 50 mV, which bounds the R3 drop at the fast corner. x and Vgs2 hardly move with temperature at their densities, so neither does `in`. The first lane held `in` 0.29 V under x, which left R3 75 mV at ss_cold and M3 0.24 mA.
+vg2 comes from a divider between vdd and xq (the diode copy of M3), 0.64 of the way up from xq, and `in` = vg2 less Vgs2. At 1.08 V this puts `in` near 0.23 V, as low as M4 allows, so R3 gets the rest (about 0.2 V). Toward 1.32 V, `in` follows the supply at about 0.64 V/V, which still leaves M2 its Vdsat and 50 mV at ff, 85 C, 1.32 V and bounds the R3 drop at the fast corner. x and Vgs2 hardly move with temperature at their densities, so neither does `in`. The first lane held `in` 0.29 V under x, which left R3 75 mV at ss_cold and M3 0.24 mA.
 
 M4 runs at 7.3 uA/um (gm/ID 13 at tt), half its first density, so that its Vdsat fits under 0.23 V at ss, 85 C. Mp2 and its vbp diode run at 24 uA/um for the same reason against vdd less x. The DC loop's sink stands at 240 uA in the dark (the replica's at 60 uA), and that current flows through M1 as well.
 
 | Level or current | tt | ss_cold | ss_hot | ff_cold | Needed |
 |---|---|---|---|---|---|
-| in (V) | 0.304 | 0.229 | 0.243 | 0.378 | 0.2, and M4's Vdsat plus 50 mV |
-| x (V) | 0.755 | 0.760 | 0.741 | 0.743 | in plus M2's Vdsat plus 50 mV |
-| vy (V) | 0.954 | 0.895 | 0.878 | 1.013 | in plus Vgs1 |
-| vg2 (V) | 1.017 | 0.946 | 0.936 | 1.088 | under vdd |
-| vo (V) | 0.946 | 0.879 | 0.861 | 1.006 | pa_stage1's pair Vgs plus its tail's Vdsat |
+| in (V) | 0.304 | 0.230 | 0.244 | 0.379 | 0.2, and M4's Vdsat plus 50 mV |
+| x (V) | 0.759 | 0.764 | 0.746 | 0.748 | in plus M2's Vdsat plus 50 mV |
+| vy (V) | 0.947 | 0.889 | 0.871 | 1.005 | in plus Vgs1 |
+| vg2 (V) | 1.017 | 0.946 | 0.937 | 1.088 | under vdd |
+| vo (V) | 0.963 | 0.893 | 0.874 | 1.026 | pa_stage1's pair Vgs plus its tail's Vdsat |
 | I2 (mA) | 0.86 | 0.61 | 0.66 | 1.18 | |
-| I3 (mA) | 0.87 | 0.60 | 0.65 | 1.21 | |
-| I4 (mA) | 1.42 | 1.02 | 1.10 | 1.94 | |
+| I3 (mA) | 0.90 | 0.62 | 0.67 | 1.24 | |
+| I4 (mA) | 1.40 | 1.01 | 1.08 | 1.92 | |
 
-The levels at tt are at 0 C, the lower of the two temperatures that the headroom rows run at every corner. The tightest margins are the stage 2 tail at ss, 85 C (10 mV past its Vdsat), M2 at ff, 85 C, 1.32 V (19 mV past Vdsat plus 50 mV) and M4 at ss, 85 C (26 mV).
+The columns tt and ff_cold are at 0 C, and ss_hot at 85 C, as the headroom rows run every corner at both temperatures. The tightest margins are the stage 2 tail at ss, 85 C (10 mV past its Vdsat), M2 at ff, 85 C, 1.32 V (19 mV past its Vdsat plus 50 mV), M4 at ss, 85 C (26 mV) and the stage 1 tail there (27 mV).
 
 ## Post-amplifier
 
@@ -44,7 +44,7 @@ The tails use 8 um fingers, because the extracted netlist has one device a finge
 
 ## Supply rejection
 
-vo hangs from vdd through R1 and follows it through the output node's pole, while the replica's 5 MHz filter holds ref. The filter's capacitor therefore returns to a node, strk, that follows vdd through an rppd and a cap_cmim near vo's time constant. The `psrr` bench gives 0.8 V/V at tt near 6 GHz, against 3.5 V/V with the capacitor on ground. The row of 0.5 V/V stays open, because vo's supply response near 6 GHz also carries the booster loop and M1's drain (doc/attempts/supply_rejection.md).
+vo hangs from vdd through R1 and follows it through the output node's pole, while the replica's 5 MHz filter holds ref. The filter's capacitor therefore returns to a node, strk, that follows vdd through an rppd and a cap_cmim near vo's time constant. The `psrr` bench gives 0.67 V/V at tt and 1.1 V/V at ff_cold near 6 GHz, against 3.5 V/V with the capacitor on ground. The row of 0.5 V/V stays open, because vo's supply response near 6 GHz also carries the booster loop and M1's drain (doc/attempts/supply_rejection.md).
 
 ## Stability
 
@@ -52,4 +52,4 @@ The booster loop's |A2A3| at 100 MHz runs from 4.9 (ss_hot) to 7.6 (ff_cold), ag
 
 ## Bandwidth
 
-With the core and pa_stage1 extracted the lane gives 4.7 GHz at ss_cold, 4.4 GHz at ss_hot, 5.7 GHz at tt and 6.9 GHz at ff_cold, so the bandwidth row is open at the slow corners. At ss_hot the core's output, stage 1 and stage 2 each sit between 5.6 and 7.4 GHz, so no single block sets it. doc/attempts/bandwidth.md gives the three attempts and why resistive-load stages at 1.08 V stop near this figure.
+With the core and pa_stage1 extracted the lane gives 4.7 GHz at ss_cold, 4.4 GHz at ss_hot, 5.8 GHz at tt and 7.0 GHz at ff_cold (5.3, 5.0, 6.5 and 7.8 GHz on the schematics), so the bandwidth row is open at the slow corners. At ss_hot the core's output, stage 1 and stage 2 each sit between 5.6 and 7.4 GHz, so no single block sets it. doc/attempts/bandwidth.md gives the three attempts and why resistive-load stages at 1.08 V stop near this figure.

@@ -104,7 +104,7 @@ The parent `apptia_open` carried wire loads on `in` (4 fF) and `vo` (5 fF) that 
 
 ## Booster starved at low supply
 
-R3 returned to vdd while `in` was held 0.29 V under a copy of x, so the R3 drop was whatever the supply left over: 75 mV at ss_cold and 330 mV at ff_cold, and M3 ran from 0.24 to 1.30 mA. vg2 now comes from a divider between vdd and xq, which puts `in` near 0.23 V at 1.08 V and lets it follow the supply toward 1.32 V only as far as M2's headroom allows. M3 runs from 0.60 to 1.22 mA over the four corners (`signoff sim signoff/apptia_levels.toml op`). M4 moved to half its current density, so that its Vdsat fits under the lower `in`.
+R3 returned to vdd while `in` was held 0.29 V under a copy of x, so the R3 drop was whatever the supply left over: 75 mV at ss_cold and 330 mV at ff_cold, and M3 ran from 0.24 to 1.30 mA. vg2 now comes from a divider between vdd and xq, which puts `in` near 0.23 V at 1.08 V and lets it follow the supply toward 1.32 V only as far as M2's headroom allows. M3 runs from 0.62 to 1.24 mA over the four corners (`signoff sim signoff/apptia_levels.toml op`). M4 moved to half its current density, so that its Vdsat fits under the lower `in`.
 
 ## Post-amplifier tails out of saturation
 

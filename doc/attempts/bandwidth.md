@@ -7,7 +7,7 @@ The row is missed at both slow corners. Every figure below comes from `signoff s
 | 1. First lane | 4.56 | 4.72 | 6.28 | 7.8 | 58.7 dBOhm (ss_hot) |
 | 2. Bias-set booster, headroom closed | 4.40 | 4.49 | 5.32 | 6.12 | 59.5 dBOhm (ss_cold) |
 | 3. Temperature-flat bias, denser post-amplifier | 5.09 | 4.71 | 6.14 | 7.42 | 58.5 dBOhm (ss_hot) |
-| 3, extracted | 4.66 | 4.33 | 5.66 | 6.85 | 58.4 dBOhm (ss_hot) |
+| 3, extracted, as signed off | 4.75 | 4.42 | 5.76 | 7.03 | 58.4 dBOhm (ss_hot) |
 
 ## Attempt 1: first lane
 
@@ -19,7 +19,7 @@ The level generator put `in` near 0.23 V at 1.08 V, which gave R3 0.2 V and M3 0
 
 ## Attempt 3: temperature-flat bias, denser post-amplifier
 
-The beta multiplier's resistor became rsil, whose temperature coefficient cancels that of Vt, so the drops stopped growing toward 85 C. That moved 40 mV of headroom to ss_hot, which let the pairs run at 40 uA/um (gm/ID near 7.5) and the tails 20 % higher with 17 % lower stage 1 loads. The probe of the lane at ss_hot (`ac` with the nodes saved) gives the core's output 5.6 GHz, stage 1 7.4 GHz and stage 2 6.3 GHz, so no single block sets the figure. Drawing cgff_core and pa_stage1 cost another 8 %, of which 4 % is the per-finger device model of the extracted netlist and the coupling between the kit's source and drain strips.
+The beta multiplier's resistor became rsil, whose temperature coefficient cancels that of Vt, so the drops stopped growing toward 85 C. That moved 40 mV of headroom to ss_hot, which let the pairs run at 40 uA/um (gm/ID near 7.5) and the tails 20 % higher with 17 % lower stage 1 loads. The probe of the lane at ss_hot (`ac` with the nodes saved) gives the core's output 5.6 GHz, stage 1 7.4 GHz and stage 2 6.3 GHz, so no single block sets the figure. Drawing cgff_core and pa_stage1 cost another 8 to 12 %, much of it in the per-finger device model of the extracted netlist and the coupling between the kit's source and drain strips. The signed-off figures come from `signoff run signoff/apptia.toml`, after the stage 1 loads went to 2.25 um and the tails to 8 um fingers (on the schematics, without wire loads on the drawn cells: 5.35, 5.00, 6.46 and 7.81 GHz).
 
 ## Why the row is out of reach with this topology
 

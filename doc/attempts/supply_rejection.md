@@ -9,6 +9,6 @@ A row of the project's own, from 1 MHz to 10 GHz with the loop closed at 0.5 mA.
 | 2. Filter returned to a node that follows vdd through an R and C like vo's | 0.79 | 0.60 | 0.57 | 1.18 | 5.5 to 6.6 GHz |
 | 3. As 2, with that node divided to the 0.93 at which vo follows vdd in the band | 0.80 | 0.59 | 0.56 | 1.25 | 5.3 to 6.0 GHz |
 
-Attempt 2 stands. A capacitor from ref to ground to reach the same 0.93 made it worse (2.3 V/V at tt), because the 3.9 pF filter then loaded the tracking node. The divider of attempt 3 was aimed at the 0.24 V/V that attempt 2 leaves between 100 and 300 MHz, but it drew 0.27 mA and left the peak at 5 to 6 GHz where it was, so it was taken out.
+Attempt 2 stands, and `signoff run signoff/apptia.toml` gives 0.67 V/V at tt, 0.51 at ss_cold and ss_hot and 1.10 at ff_cold after the last changes to the post-amplifier. A capacitor from ref to ground to reach the same 0.93 made it worse (2.3 V/V at tt), because the 3.9 pF filter then loaded the tracking node. The divider of attempt 3 was aimed at the 0.24 V/V that attempt 2 leaves between 100 and 300 MHz, but it drew 0.27 mA and left the peak at 5 to 6 GHz where it was, so it was taken out.
 
 The peak near 6 GHz comes from the core's output node, whose supply response is shaped by M1's drain, the booster loop and the post-amplifier's Miller input, and from the asymmetric load that pa_stage1's cross capacitors put on its two outputs when only one input moves. A single R and C cannot follow both.
