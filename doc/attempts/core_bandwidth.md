@@ -1,0 +1,11 @@
+# core_bandwidth: cgff_core into pa_stage1, drawn, at least 7 GHz
+
+A row of the project's own in `signoff/cgff_core.toml`, from the lane's budget: the lane's 5 GHz takes the core and each post-amplifier stage near 7 GHz. The bench (`benches/core_block.sp`) drives the core from the photodiode model at 0.5 mA with the sink's gate searched to the closed-loop level, and loads it with pa_stage1. Figures from `signoff sim signoff/cgff_core.toml core_block --corner ss_hot`, with `--schematic` where it says so.
+
+| Attempt | Schematic, ss_hot | Drawn, ss_hot | Drawn, tt |
+|---|---|---|---|
+| 1. First drawing, the core as it stood before the bias change (M4 in 104 fingers) | 5.97 | 5.31 | 6.85 |
+| 2. Bias-set core (Mp2 40 um, M4 in 98 fingers, R1 of 325 Ohm) | | 5.18 | |
+| 3. M4 in 48 fingers of 4 um, as signed off | 5.82 | 5.17 | 6.90 |
+
+The drawn core loses about 11 % against its schematic. About 4 % of that is the extracted netlist's device for every finger, about 5 % the coupling between the kit's source and drain strips (out to in 4.2 fF in M1, x to vdd 4.2 fF in Mp2), and about 3 % the wiring. The schematic itself stays under 7 GHz at the slow corners, for the reasons in `doc/attempts/bandwidth.md`: the core's output pole (R1 with M1's drain and pa_stage1's Miller input) and the booster's current at 1.08 V.

@@ -1,0 +1,11 @@
+# pa1_bandwidth: pa_stage1 with the core's output pole, drawn, at least 8 GHz
+
+A row of the project's own in `signoff/pa_stage1.toml`, from the lane's budget: with the core and each stage near 7 GHz, stage 1 driven through the core's R1 must reach about 8 GHz. The bench (`benches/pa1_block.sp`) drives the stage through R1 with the replica's filter on its other input and loads it with pa_stage2 and its next-stage copy. Figures from `signoff sim signoff/pa_stage1.toml pa1_block --corner C`, with `--schematic` where it says so.
+
+| Attempt | Schematic | Drawn | Corner |
+|---|---|---|---|
+| 1. First drawing, pair of 12 um a side at 75 uA/um (tails out of saturation at the slow corners) | 8.02 | 7.29 | ss_cold |
+| 2. Pair of 18 um a side at 40 uA/um, first drawing | 6.44 | 5.49 | ss_hot |
+| 3. Signal nets on separate metals, stage 1 loads of 2.25 um, tail in 8 um fingers, as signed off | 6.56 | 5.73 | ss_hot |
+
+Attempt 1 was faster only because its tails were starved at 1.08 V, which the headroom rows now forbid. In attempt 3 the extracted cell with every wiring capacitance on its four signal nets removed still reaches only 6.13 GHz at ss_hot (the reworked drawing before its last size changes, in a copy of the deck run by hand), because the kit's source and drain strips put 1.8 fF from each output to the tail and each cross capacitor's plate about 0.8 fF to ground. The schematic's own limit is the one in `doc/attempts/bandwidth.md`.
