@@ -24,7 +24,7 @@ A quarter-scale replica of the core sets the reference level through a 5 MHz low
 |---|---|---|
 | in | input | photodiode anode; the photocurrent flows into this pin |
 | outp, outn | output | differential output; outp rises with the photocurrent |
-| dcl_en | input | at vdd the DC cancellation loop is closed; at 0 it is open and the sink stands at 160 uA |
+| dcl_en | input | at vdd the DC cancellation loop is closed; at 0 it is open and the sink stands at 240 uA |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
@@ -65,7 +65,7 @@ The project's own rows:
 | Post-amplifier gain (dB) | at least 7.5 | 11.9 | 10.1 | 8.8 | 14.1 | met |
 | Booster loop gain, the lesser of 0 and 85 C | 3.6 to 8.5 | 5.9 | 4.9 | 4.9 | 6.2 | met (7.6 at ff_cold, 0 C) |
 | Least headroom margin (mV) | at least 0 | 32 | 9.6 | 9.6 | 19.4 | met |
-| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 6.90 | 5.64 | 5.17 | 8.65 | missed, open |
+| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 6.88 | 5.63 | 5.16 | 8.63 | missed, open |
 | Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 6.79 | 5.87 | 5.73 | 7.84 | missed, open |
 
 The least headroom margin is the lowest of the eleven headroom rows over both temperatures at each corner (so ss_cold and ss_hot, which differ only in temperature, share it): the OTA's mirror at 0 C at tt and at 1.08 V, and M2 at 85 C at ff_cold. The stage 2 tail keeps 10.4 mV at 1.08 V and 85 C.

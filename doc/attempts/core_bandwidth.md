@@ -6,6 +6,6 @@ A row of the project's own in `signoff/cgff_core.toml`, from the lane's budget: 
 |---|---|---|---|
 | 1. First drawing, the core as it stood before the bias change (M4 in 104 fingers) | 5.97 | 5.31 | 6.85 |
 | 2. Bias-set core (Mp2 40 um, M4 in 98 fingers, R1 of 325 Ohm) | | 5.18 | |
-| 3. M4 in 48 fingers of 4 um, as signed off | 5.82 | 5.17 | 6.90 |
+| 3. M4 in 48 fingers of 4 um, as signed off | 5.82 | 5.16 | 6.88 |
 
 The drawn core loses about 11 % against its schematic. About 4 % of that is the extracted netlist's device for every finger, about 5 % the coupling between the kit's source and drain strips (out to in 4.2 fF in M1, x to vdd 4.2 fF in Mp2), and about 3 % the wiring. The schematic itself stays under 7 GHz at the slow corners, for the reasons in `doc/attempts/bandwidth.md`: the core's output pole (R1 with M1's drain and pa_stage1's Miller input) and the booster's current at 1.08 V.
