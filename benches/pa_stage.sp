@@ -10,14 +10,14 @@ vdd_load vdd_load 0 {vdd}
 xbias vbn vbp vg2 xr vbt vbo vbs vdd 0 bias_gen
 xbias_load vbn_load vbp_load vg2_load xr_load vbt_load vbo_load vbs_load vdd_load 0 bias_gen
 
-* core output and replica reference at vdd less I1 R1, 0.30 V at 27 C and PTAT
-bvo vo_level 0 v={vdd}-0.24*(temper+273.15)/300.15
+* core output and replica reference at vdd less I1 R1, which the lane holds at 0.19 to 0.26 V
+vvo vdd vo_level dc 0.24
 vsig src vo_level dc 0 ac 1
-* R1 of the core
-xrsrc src vo 0 rppd w=2u l=2.05u b=0
-* replica output filter, 20 kOhm and 1.6 pF
-xrref vo_level ref 0 rppd w=0.5u l=38.6u b=0
-xcref ref 0 cap_cmim w=32.5u l=32.5u
+* R1 of the core, its four segments as one
+xrsrc src vo 0 rppd w=8u l=9.6u b=0
+* replica output filter, 8 kOhm and 3.9 pF
+xrref vo_level ref 0 rppd w=1u l=30.87u b=0
+xcref ref 0 cap_cmim w=51u l=51u
 
 * stages under test
 xpa1 vo ref o1p o1n vbt vdd 0 pa_stage1
@@ -30,9 +30,9 @@ xload outp outn load_outp load_outn vbt_load vdd_load 0 pa_stage1
 * The first resistor and capacitor of each filter, as drawn in dc_loop, with its 2 fF stub. The
 * rppd puts about 4 fF on the output and hides the rest of the filter at these frequencies.
 xrsense_p outp sense_p 0 rppd w=0.5u l=38.8u b=1
-xcsense_p sense_p 0 cap_cmim w=18.5u l=18.5u
+xcsense_p sense_p 0 cap_cmim w=11u l=11u
 xrsense_n outn sense_n 0 rppd w=0.5u l=38.8u b=1
-xcsense_n sense_n 0 cap_cmim w=18.5u l=18.5u
+xcsense_n sense_n 0 cap_cmim w=11u l=11u
 xcw_sense_p outp 0 cparasitic c=2f
 xcw_sense_n outn 0 cparasitic c=2f
 

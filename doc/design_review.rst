@@ -20,8 +20,8 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
    * - DR2
      - A post-amplifier stage at 1 mA and gain 1.6 self-loads to a 9.2 GHz pole.
      - high
-     - Stages at 1.4 and 1.7 mA at tt with cross capacitors three times Cgd. A 12 GHz pole a stage is out of reach at 1.08 V (DR17, ``doc/attempts/bandwidth.md``), so the two stages give 5.9 GHz at tt.
-     - ``pa_stage`` prints each stage's gain and pole at every corner (1.9 and 2.1, 7.3 and 7.6 GHz at tt). Row ``post_amplifier_gain``: 11.9 dB at tt, 8.8 dB at ss_hot.
+     - Stages at 1.4 and 1.7 mA at tt with cross capacitors three times Cgd. A 12 GHz pole a stage is out of reach at 1.08 V (DR17, ``doc/attempts/bandwidth.md``), so the two stages give 5.7 GHz at tt.
+     - ``pa_stage`` prints each stage's gain and pole at every corner (1.9 and 2.1, 7.0 and 7.5 GHz at tt). Row ``post_amplifier_gain``: 11.9 dB at tt, 9.0 dB at ss_hot.
    * - DR3
      - At ss_hot I1 R1 grows, vo falls to 0.47 to 0.66 V and the pa_stage1 tail leaves saturation.
      - high

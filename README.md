@@ -62,7 +62,7 @@ The project's own rows:
 | Whole-band input noise (uA) | at most 3 | 2.97 | 2.45 | 2.66 | 3.38 | stretch |
 | Start-up time of the bias (us) | at most 2 | 0.14 | 0.27 | 0.23 | 0.08 | met |
 | Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.67 | 0.51 | 0.51 | 1.10 | missed, open |
-| Post-amplifier gain (dB) | at least 7.5 | 11.9 | 10.1 | 8.8 | 14.1 | met |
+| Post-amplifier gain (dB) | at least 7.5 | 11.9 | 9.9 | 9.0 | 14.1 | met |
 | Booster loop gain, the lesser of 0 and 85 C | 3.6 to 8.5 | 5.9 | 4.9 | 4.9 | 6.2 | met (7.6 at ff_cold, 0 C) |
 | Least headroom margin (mV) | at least 0 | 32 | 9.6 | 9.6 | 19.4 | met |
 | Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 6.88 | 5.63 | 5.16 | 8.63 | missed, open |

@@ -153,3 +153,11 @@ The `op` and `pa_stage` benches read device currents and Vdsat by instance name,
 ## Eye swing taken at a late sample
 
 The settled swing was read at the last bit of the longest run at the chosen phase, where the next edge already pulls it, which gave 98 % against 73 % at ss_cold on the first lane. The settled levels now come from bits whose neighbours on both sides equal them.
+
+## Missing start-up caught by an error, not a figure
+
+With the start-up device removed, the held run at ss_cold never started, and the start-up measurement stopped with an error. signoff counts a row that gives no value as a failure, but not as the catch of a planted fault, so `no_startup` went uncaught in the first whole run. A bias still dead at the end of the run now reports the whole run (100 us) as its start-up time, which fails the 2 us row with a figure.
+
+## Post-amplifier bench out of step with the lane
+
+`pa_stage` stood in for the core with a level that grew with absolute temperature, a 300 Ohm R1, a 20 kOhm and 1.6 pF replica filter and 0.5 pF sense capacitors, none of which the lane has any more. It now takes a flat 0.24 V drop, R1 of 325 Ohm, the replica's 8 kOhm and 3.9 pF and the sense filter's 0.18 pF. The post-amplifier gain at ss_hot moved from 8.8 to 9.0 dB (`signoff sim signoff/apptia_levels.toml pa_stage`).
