@@ -62,8 +62,8 @@ def _in_band(freq, band, what):
 def fit_pole(freq, response, reference_hz, band, what):
     """Gain and pole frequency of H0 / (1 + j f / fp), fitted to a complex response.
 
-    H0 is the response at the reference frequency, which must be nearly real. 1/fp is the
-    least-squares slope of Im(H0 / H) against f over the band.
+    The response must be nearly real at the reference frequency. 1/fp is the least-squares
+    slope of Im(H0 / H) against f over the band.
     """
     freq, traces = measure._sweep(freq, {what: measure._complex_array(response, what)})
     response = traces[what]
@@ -77,10 +77,15 @@ def fit_pole(freq, response, reference_hz, band, what):
 
     inside = _in_band(freq, band, what)
     f = freq[inside]
-    slope = np.sum(f * np.imag(h0.real / response[inside])) / np.sum(f * f)
-    if slope <= 0:
-        raise ModelError(f"{what} shows no pole between {band[0]:g} and {band[1]:g} Hz")
-    return h0.real, 1.0 / slope
+
+    # the reference point already carries the pole's phase, so refine H0 with the fit
+    gain = h0.real
+    for _ in range(3):
+        slope = np.sum(f * np.imag(gain / response[inside])) / np.sum(f * f)
+        if slope <= 0:
+            raise ModelError(f"{what} shows no pole between {band[0]:g} and {band[1]:g} Hz")
+        gain = (h0 * (1 + 1j * reference_hz * slope)).real
+    return gain, 1.0 / slope
 
 
 def booster_product(params, freq):

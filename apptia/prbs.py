@@ -1,4 +1,4 @@
-"""PRBS7 pattern and the photocurrent stimulus of the eye bench."""
+"""PRBS patterns and the photocurrent stimulus of the eye benches."""
 
 import argparse
 import sys
@@ -12,7 +12,6 @@ FIRST_JUDGED_BIT = 8
 
 CURRENT_ZERO = 0.45e-3
 CURRENT_ONE = 0.55e-3
-CURRENT_AVERAGE = 0.5e-3
 
 INCLUDE = Path("benches/prbs7.inc")
 COMMAND = "python3 -m apptia.prbs"
@@ -24,6 +23,14 @@ def prbs7(count):
     bits = [1] * 7
     while len(bits) < count:
         bits.append(bits[-6] ^ bits[-7])
+    return bits[:count]
+
+
+def prbs15(count):
+    """First count bits of PRBS15 (x^15 + x^14 + 1), starting with the all-ones seed."""
+    bits = [1] * 15
+    while len(bits) < count:
+        bits.append(bits[-14] ^ bits[-15])
     return bits[:count]
 
 
@@ -41,11 +48,12 @@ def _milliamps(amps):
     return f"{amps * 1e3:g}m"
 
 
-def pwl_points(bits):
-    """(time, current) corners of the photocurrent for a bit sequence."""
-    levels = [CURRENT_ONE if bit else CURRENT_ZERO for bit in bits]
-    points = [(0.0, CURRENT_AVERAGE)]
-    previous = CURRENT_AVERAGE
+def pwl_points(bits, zero=CURRENT_ZERO, one=CURRENT_ONE):
+    """(time, current) corners of the photocurrent for a bit sequence, from the average."""
+    levels = [one if bit else zero for bit in bits]
+    average = (zero + one) / 2
+    points = [(0.0, average)]
+    previous = average
     for index, level in enumerate(levels):
         if level != previous:
             start = index * BIT_TIME

@@ -78,3 +78,18 @@ def test_include_waveform():
     assert np.allclose(np.interp(starts + 99e-12, t, current), expected)
     assert np.allclose(np.interp(starts[1:], t, current), expected[:-1])
     assert np.interp(15e-12, t, current) == pytest.approx(0.5e-3 + (expected[0] - 0.5e-3) / 2)
+
+
+def test_prbs15_period_and_balance():
+    bits = prbs.prbs15(2 * 32767)
+    assert bits[:32767] == bits[32767:]
+    assert sum(bits[:32767]) == 16384
+    # a maximal-length sequence's longest run of ones is its register length
+    longest = max(len(run) for run in "".join(map(str, bits[:32767])).split("0"))
+    assert longest == 15
+
+
+def test_pwl_starts_at_the_pattern_average():
+    points = prbs.pwl_points([1, 0, 0, 1], zero=0.8e-3, one=1.2e-3)
+    assert points[0] == (0.0, pytest.approx(1.0e-3))
+    assert points[1] == (pytest.approx(30e-12), pytest.approx(1.2e-3))
