@@ -25,7 +25,10 @@ class NotStarted(MeasureError):
 # Input checks
 
 def _vector(values, name, dtype):
-    array = np.asarray(values, dtype=dtype)
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} holds a value that is not a number") from None
     if array.ndim != 1:
         raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
     if not np.all(np.isfinite(array)):
@@ -106,6 +109,14 @@ def ac_figures(freq, zt):
     freq, traces = _sweep(freq, {"zt": _complex_array(zt, "zt")})
     level_db, reference_db = _db_at_reference(freq, traces["zt"])
     threshold = reference_db - HALF_POWER_DB
+
+    # outp rises with the photocurrent. |zt| alone would also pass a lane with its outputs
+    # exchanged, so the sign is checked at the reference.
+    at_reference = complex(_interp_log(freq, traces["zt"].real, REFERENCE_HZ),
+                           _interp_log(freq, traces["zt"].imag, REFERENCE_HZ))
+    if at_reference.real <= 0:
+        raise MeasureError(f"zt lies at {np.degrees(np.angle(at_reference)):.0f} deg at 100 MHz, "
+                           f"so outp falls as the photocurrent rises (outp and outn exchanged)")
 
     # Working copy with the reference point placed exactly
     above = freq > REFERENCE_HZ

@@ -117,6 +117,76 @@ def test_bad_ac_input_is_an_error():
         measure.ac_figures(AC_FREQ, zt[:-1])
 
 
+def test_pole_pair_bandwidth():
+    # |H|^2 = 1 / (1 + x^2)^2 halves its 100 MHz value at x^2 = sqrt(2) (1 + r^2) - 1, r = 100 MHz / f_pole
+    f_pole = 10e9
+    zt = 1000 * single_pole(AC_FREQ, f_pole) ** 2 * high_pass(AC_FREQ, 1e4)
+    r = 100e6 / f_pole
+    expected = f_pole * np.sqrt(np.sqrt(2) * (1 + r ** 2) - 1)
+    assert measure.ac_figures(AC_FREQ, zt)["bw_ghz"] == pytest.approx(expected / 1e9, rel=0.005)
+
+    # Butterworth pair, |H|^2 = 1 / (1 + x^4), halves its 100 MHz value at x^4 = 1 + 2 r^4
+    f_natural = 6e9
+    zt = 1000 * second_order(AC_FREQ, f_natural, 1 / np.sqrt(2)) * high_pass(AC_FREQ, 1e4)
+    r = 100e6 / f_natural
+    expected = f_natural * (1 + 2 * r ** 4) ** 0.25
+    assert measure.ac_figures(AC_FREQ, zt)["bw_ghz"] == pytest.approx(expected / 1e9, rel=0.005)
+
+
+def test_factor_of_two_moves_only_its_own_figure():
+    zt = 1000 * single_pole(AC_FREQ, 10e9) ** 2 * high_pass(AC_FREQ, 1e5)
+    base = measure.ac_figures(AC_FREQ, zt)
+
+    doubled = measure.ac_figures(AC_FREQ, 2 * zt)
+    assert doubled["zt_dbohm"] - base["zt_dbohm"] == pytest.approx(20 * np.log10(2), abs=1e-6)
+    assert doubled["bw_ghz"] == pytest.approx(base["bw_ghz"], rel=1e-9)
+
+    # The same response on a frequency scale twice as wide, with the reference still at 100 MHz
+    stretched = 1000 * single_pole(AC_FREQ, 20e9) ** 2 * high_pass(AC_FREQ, 2e5)
+    figures = measure.ac_figures(AC_FREQ, stretched)
+    assert figures["bw_ghz"] == pytest.approx(2 * base["bw_ghz"], rel=0.005)
+    assert figures["f_low_mhz"] == pytest.approx(2 * base["f_low_mhz"], rel=0.005)
+
+
+def test_swapped_outputs_fail():
+    zt = 1000 * single_pole(AC_FREQ, 10e9) ** 2 * high_pass(AC_FREQ, 1e5)
+    with pytest.raises(MeasureError, match="outp falls"):
+        measure.ac_figures(AC_FREQ, -zt)
+
+
+def test_rising_response_has_no_bandwidth():
+    # the pole written as a zero
+    zt = 1000 * (1 + jw(AC_FREQ) / (2 * np.pi * 6e9)) * high_pass(AC_FREQ, 1e5)
+    with pytest.raises(MeasureError, match="no upper cutoff"):
+        measure.ac_figures(AC_FREQ, zt)
+
+
+def test_larger_of_low_bump_and_high_peak_wins_in_either_order():
+    s, w_low = jw(AC_FREQ), 2 * np.pi * 1e6
+
+    def peak(damping):
+        return 20 * np.log10(1 / (2 * damping * np.sqrt(1 - damping ** 2)))
+
+    for low, high in ((0.3, 0.45), (0.45, 0.3)):
+        bump = s ** 2 / (s ** 2 + 2 * low * w_low * s + w_low ** 2)
+        zt = 1000 * bump * second_order(AC_FREQ, 8e9, high)
+        figures = measure.ac_figures(AC_FREQ, zt)
+        assert figures["peak_db"] == pytest.approx(max(peak(low), peak(high)), abs=0.05)
+        assert figures["peak_low_db"] == pytest.approx(peak(low), abs=0.05)
+
+
+def test_empty_and_garbled_sweeps_are_errors():
+    zt = 1000 * single_pole(AC_FREQ, 6e9) * high_pass(AC_FREQ, 1e5)
+    with pytest.raises(MeasureError, match="0 frequency points"):
+        measure.ac_figures([], [])
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.ac_figures(AC_FREQ, ["1000"] * 3 + ["overflow"] * (AC_FREQ.size - 3))
+    with pytest.raises(MeasureError, match="repeat"):
+        measure.ac_figures(np.append(AC_FREQ, AC_FREQ[40]), np.append(zt, zt[40]))
+    with pytest.raises(MeasureError, match="positive"):
+        measure.ac_figures(-AC_FREQ, zt)
+
+
 # Noise
 
 def test_white_noise_integral():
