@@ -378,8 +378,8 @@ def eye_figures(t, vd, bits, bit_time, first_bit_index, delay_range=(1.0, 2.0)):
     ones, zeros = judged == 1, judged == 0
     if not ones.any() or not zeros.any():
         raise MeasureError("the judged bits need both ones and zeros")
-    if bit_time <= 0:
-        raise MeasureError(f"bit time {bit_time:g} s is not positive")
+    if not (np.isfinite(bit_time) and bit_time > 0):
+        raise MeasureError(f"bit time {bit_time:g} s is not a positive number")
     delay_min, delay_max = delay_range
     if delay_max < delay_min:
         raise MeasureError(f"delay range {delay_range} is reversed")
@@ -394,9 +394,14 @@ def eye_figures(t, vd, bits, bit_time, first_bit_index, delay_range=(1.0, 2.0)):
                            f"beyond the waveform ({t[0]:g} to {t[-1]:g} s)")
     samples = np.interp(instants.ravel(), t, vd).reshape(instants.shape)
 
-    # Phase and delay with the largest opening
+    # Phase and delay with the largest opening. A closed eye opens least badly at the crossing,
+    # where every sample is near zero, so it is sampled instead where the mean one and the mean
+    # zero lie furthest apart, whichever their sign.
     opening = samples[ones].min(axis=0) - samples[zeros].max(axis=0)
-    best = _widest_best(opening)
+    if opening.max() > 0:
+        best = _widest_best(opening)
+    else:
+        best = _widest_best(np.abs(samples[ones].mean(axis=0) - samples[zeros].mean(axis=0)))
     tau = taus[best]
     chosen = samples[:, best]
 

@@ -532,6 +532,23 @@ def test_known_jitter_in_either_order():
         assert figures["bit_errors"] == 0
 
 
+def test_exchanged_outputs_keep_their_jitter():
+    transitions = [k for k in range(FIRST + 2, prbs.PATTERN_BITS - 2) if PATTERN[k] != PATTERN[k - 1]]
+    t, vd = nrz(levels_of(BITS), 1.0, 30e-12, {transitions[10]: 7e-12, transitions[-10]: -5e-12})
+    figures = measure.eye_figures(t, -vd, PATTERN, T, FIRST)
+    assert figures["jitter_pp_ps"] == pytest.approx(12, abs=0.01)
+    assert figures["bit_errors"] == len(judged_index(0)) + len(judged_index(1))
+
+
+def test_same_eye_at_half_the_rate_has_twice_the_jitter():
+    transitions = [k for k in range(FIRST + 2, prbs.PATTERN_BITS - 2) if PATTERN[k] != PATTERN[k - 1]]
+    t, vd = nrz(levels_of(BITS), 1.3, 30e-12, {transitions[10]: 7e-12, transitions[-10]: -5e-12})
+    figures = measure.eye_figures(2 * t, vd, PATTERN, 2 * T, FIRST)
+    assert figures["jitter_pp_ps"] == pytest.approx(24, abs=0.01)
+    assert figures["open_pct"] == pytest.approx(100, abs=0.01)
+    assert figures["bit_errors"] == 0
+
+
 def test_jitter_outside_judged_bits_is_ignored():
     transitions = [k for k in range(1, FIRST) if PATTERN[k] != PATTERN[k - 1]]
     t, vd = nrz(levels_of(BITS), 1.3, 30e-12, {transitions[0]: 20e-12})
@@ -576,6 +593,53 @@ def test_wrong_bits_are_counted():
     assert figures["open_pct"] == pytest.approx(40, abs=0.01)
 
 
+def swapped_pair(first_two, last_two, position):
+    """Bits sent with one pair of the pattern exchanged, so that one edge goes the wrong way."""
+    edges = [k for k in range(FIRST + 2, prbs.PATTERN_BITS - 2)
+             if PATTERN[k - 2:k] == first_two and PATTERN[k:k + 2] == last_two]
+    k = edges[position]
+    sent = list(BITS)
+    sent[k - 1], sent[k] = sent[k], sent[k - 1]
+    return sent
+
+
+def test_swapped_edge_is_a_bit_error_and_closes_the_eye():
+    # 1 1 0 0 sent as 1 0 1 0 (a rising edge where the pattern falls), then 0 0 1 1 sent as
+    # 0 1 0 1, early and late in the pattern
+    for sent in (swapped_pair([1, 1], [0, 0], 1), swapped_pair([0, 0], [1, 1], -2)):
+        t, vd = nrz(levels_of(sent), 1.3, 30e-12)
+        figures = measure.eye_figures(t, vd, PATTERN, T, FIRST)
+        assert figures["bit_errors"] == 2
+        # a 1 at -50 mV and a 0 at +50 mV
+        assert figures["open_pct"] == pytest.approx(-100, abs=0.01)
+        assert figures["swing_mv"] == pytest.approx(100, abs=0.01)
+        # every edge still crosses on a bit boundary
+        assert figures["jitter_pp_ps"] == pytest.approx(0, abs=0.01)
+        assert figures["delay_ui"] == pytest.approx(1.8, abs=0.35)
+
+
+def test_swapped_edge_in_a_filtered_eye():
+    t, vd = rc_filtered(*nrz(levels_of(swapped_pair([1, 1], [0, 0], 1)), 1.3, 30e-12), tau=25e-12)
+    figures = measure.eye_figures(t, vd, PATTERN, T, FIRST)
+    good = measure.eye_figures(*rc_filtered(*nrz(levels_of(BITS), 1.3, 30e-12), tau=25e-12),
+                               PATTERN, T, FIRST)
+    assert figures["bit_errors"] == 2
+    assert figures["open_pct"] < -50
+    assert figures["delay_ui"] == pytest.approx(good["delay_ui"], abs=0.1)
+
+
+def test_factor_of_two_in_amplitude_or_bit_time():
+    t, vd = nrz(levels_of(BITS), 1.3, 30e-12)
+    doubled = measure.eye_figures(t, 2 * vd, PATTERN, T, FIRST)
+    assert doubled["swing_mv"] == pytest.approx(200, abs=0.01)
+    assert doubled["open_pct"] == pytest.approx(100, abs=0.01)
+
+    # judged at twice the rate, or at half the rate past the waveform's end
+    assert measure.eye_figures(t, vd, PATTERN, T / 2, FIRST)["bit_errors"] > 50
+    with pytest.raises(MeasureError, match="beyond the waveform"):
+        measure.eye_figures(t, vd, PATTERN, 2 * T, FIRST)
+
+
 def test_eye_does_not_depend_on_point_order():
     t, vd = rc_filtered(*nrz(levels_of(BITS), 1.3, 30e-12), tau=25e-12)
     t, vd = t[::4], vd[::4]
@@ -593,6 +657,21 @@ def test_bad_eye_input_is_an_error():
         measure.eye_figures(t, np.where(t > 1e-9, np.nan, vd), PATTERN, T, FIRST)
     with pytest.raises(MeasureError, match="at least 2"):
         measure.eye_figures(t[:1], vd[:1], PATTERN, T, FIRST)
+
+
+def test_empty_and_garbled_eye_input_is_an_error():
+    t, vd = nrz(levels_of(BITS), 1.3, 30e-12)
+    with pytest.raises(MeasureError, match="0 time points"):
+        measure.eye_figures([], [], PATTERN, T, FIRST)
+    with pytest.raises(MeasureError, match="outside a pattern of 0 bits"):
+        measure.eye_figures(t, vd, [], T, FIRST)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.eye_figures(t, ["0.05"] * (t.size - 1) + ["high"], PATTERN, T, FIRST)
+    with pytest.raises(MeasureError, match="0 and 1"):
+        measure.eye_figures(t, vd, PATTERN[:-1] + [2], T, FIRST)
+    for bit_time in (float("nan"), float("inf"), -T, 0.0):
+        with pytest.raises(MeasureError, match="bit time"):
+            measure.eye_figures(t, vd, PATTERN, bit_time, FIRST)
 
 
 def test_output_stuck_on_one_side_counts_errors_and_has_no_jitter():
