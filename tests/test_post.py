@@ -64,8 +64,8 @@ def probe(freq, gain_dc, f_pole):
     return {"vx1": 1000 / d, "ip1": -1 / d, "vx2": 1e5 / d, "ip2": (1 + gain) * 1000 / d}
 
 
-def eye_waveform():
-    bits = prbs.prbs7(prbs.PATTERN_BITS + prbs.EXTRA_BITS)
+def eye_waveform(bits=None):
+    bits = bits or prbs.prbs7(prbs.PATTERN_BITS + prbs.EXTRA_BITS)
     times, values = [0.0], [0.05 if bits[0] else -0.05]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
@@ -174,6 +174,19 @@ def test_eye(tmp_path):
     assert printed["swing_mv"] == pytest.approx(100, abs=0.01)
 
 
+def test_swapped_edge_prints_its_errors(tmp_path):
+    # bits 20 and 21 of the pattern fall from 1 to 0, and are sent as 0 then 1
+    bits = prbs.prbs7(prbs.PATTERN_BITS + prbs.EXTRA_BITS)
+    assert bits[19:23] == [1, 1, 0, 0]
+    bits[20], bits[21] = 0, 1
+    t, vd = eye_waveform(bits)
+    write_wrdata(tmp_path / "eye.txt", "time", t, {"vd": vd})
+    printed = figures(post("eye", tmp_path))
+    assert printed["bit_errors"] == 2
+    assert printed["open_pct"] == pytest.approx(-100, abs=0.01)
+    assert printed["jitter_pp_ps"] == pytest.approx(0, abs=0.01)
+
+
 def test_stuck_eye_prints_its_errors_but_no_jitter(tmp_path):
     t, vd = eye_waveform()
     write_wrdata(tmp_path / "eye.txt", "time", t, {"vd": vd - 0.08})
@@ -249,16 +262,39 @@ def test_missing_replica_file_prints_no_main_figure(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("garbled_number.txt", "cannot read a number"),
     ("empty.txt", "empty"),
+    ("header_only.txt", "no data rows"),
     ("nan_value.txt", "NaN"),
+    ("backward_scale.txt", "frequency steps backward"),
 ])
 def test_bad_file(tmp_path, case, message):
     shutil.copy(CASES / case, tmp_path / "ac.txt")
     assert_fails(post("ac", tmp_path), message)
 
 
+@pytest.mark.parametrize("case, message", [
+    ("tran_text.txt", "cannot read a number"),
+    ("tran_backward.txt", "time steps backward"),
+    ("ac_zt.txt", "scale is frequency, expected time"),
+])
+def test_bad_eye_file(tmp_path, case, message):
+    shutil.copy(CASES / case, tmp_path / "eye.txt")
+    assert_fails(post("eye", tmp_path), message)
+
+
 def test_missing_column(tmp_path):
     write_wrdata(tmp_path / "ac.txt", "frequency", AC_FREQ, {"v(outp)": transimpedance(AC_FREQ)})
     assert_fails(post("ac", tmp_path), "no vector zt")
+
+
+def test_missing_eye_column(tmp_path):
+    t, vd = eye_waveform()
+    write_wrdata(tmp_path / "eye.txt", "time", t, {"v(outp)": vd})
+    assert_fails(post("eye", tmp_path), "no vector vd")
+
+
+def test_exchanged_outputs_fail(tmp_path):
+    write_wrdata(tmp_path / "ac.txt", "frequency", AC_FREQ, {"zt": -transimpedance(AC_FREQ)})
+    assert_fails(post("ac", tmp_path), "outp falls")
 
 
 def test_figure_not_found(tmp_path):

@@ -38,6 +38,8 @@ def test_error_is_a_value_error():
     ("short_row.txt", "line 5: 3 values, the header names 4"),
     ("nan_value.txt", "line 6: NaN"),
     ("backward_scale.txt", "line 5: frequency steps backward"),
+    ("tran_backward.txt", "line 7: time steps backward"),
+    ("tran_text.txt", "line 6: cannot read a number"),
 ])
 def test_bad_files_fail(name, message):
     with pytest.raises(SpiceDataError, match=message):
