@@ -25,7 +25,10 @@ class NotStarted(MeasureError):
 # Input checks
 
 def _vector(values, name, dtype):
-    array = np.asarray(values, dtype=dtype)
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} holds a value that is not a number") from None
     if array.ndim != 1:
         raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
     if not np.all(np.isfinite(array)):
@@ -106,6 +109,14 @@ def ac_figures(freq, zt):
     freq, traces = _sweep(freq, {"zt": _complex_array(zt, "zt")})
     level_db, reference_db = _db_at_reference(freq, traces["zt"])
     threshold = reference_db - HALF_POWER_DB
+
+    # outp rises with the photocurrent. |zt| alone would also pass a lane with its outputs
+    # exchanged, so the sign is checked at the reference.
+    at_reference = complex(_interp_log(freq, traces["zt"].real, REFERENCE_HZ),
+                           _interp_log(freq, traces["zt"].imag, REFERENCE_HZ))
+    if at_reference.real <= 0:
+        raise MeasureError(f"zt lies at {np.degrees(np.angle(at_reference)):.0f} deg at 100 MHz, "
+                           f"so outp falls as the photocurrent rises (outp and outn exchanged)")
 
     # Working copy with the reference point placed exactly
     above = freq > REFERENCE_HZ
@@ -367,8 +378,8 @@ def eye_figures(t, vd, bits, bit_time, first_bit_index, delay_range=(1.0, 2.0)):
     ones, zeros = judged == 1, judged == 0
     if not ones.any() or not zeros.any():
         raise MeasureError("the judged bits need both ones and zeros")
-    if bit_time <= 0:
-        raise MeasureError(f"bit time {bit_time:g} s is not positive")
+    if not (np.isfinite(bit_time) and bit_time > 0):
+        raise MeasureError(f"bit time {bit_time:g} s is not a positive number")
     delay_min, delay_max = delay_range
     if delay_max < delay_min:
         raise MeasureError(f"delay range {delay_range} is reversed")
@@ -383,9 +394,14 @@ def eye_figures(t, vd, bits, bit_time, first_bit_index, delay_range=(1.0, 2.0)):
                            f"beyond the waveform ({t[0]:g} to {t[-1]:g} s)")
     samples = np.interp(instants.ravel(), t, vd).reshape(instants.shape)
 
-    # Phase and delay with the largest opening
+    # Phase and delay with the largest opening. A closed eye opens least badly at the crossing,
+    # where every sample is near zero, so it is sampled instead where the mean one and the mean
+    # zero lie furthest apart, whichever their sign.
     opening = samples[ones].min(axis=0) - samples[zeros].max(axis=0)
-    best = _widest_best(opening)
+    if opening.max() > 0:
+        best = _widest_best(opening)
+    else:
+        best = _widest_best(np.abs(samples[ones].mean(axis=0) - samples[zeros].mean(axis=0)))
     tau = taus[best]
     chosen = samples[:, best]
 

@@ -117,6 +117,76 @@ def test_bad_ac_input_is_an_error():
         measure.ac_figures(AC_FREQ, zt[:-1])
 
 
+def test_pole_pair_bandwidth():
+    # |H|^2 = 1 / (1 + x^2)^2 halves its 100 MHz value at x^2 = sqrt(2) (1 + r^2) - 1, r = 100 MHz / f_pole
+    f_pole = 10e9
+    zt = 1000 * single_pole(AC_FREQ, f_pole) ** 2 * high_pass(AC_FREQ, 1e4)
+    r = 100e6 / f_pole
+    expected = f_pole * np.sqrt(np.sqrt(2) * (1 + r ** 2) - 1)
+    assert measure.ac_figures(AC_FREQ, zt)["bw_ghz"] == pytest.approx(expected / 1e9, rel=0.005)
+
+    # Butterworth pair, |H|^2 = 1 / (1 + x^4), halves its 100 MHz value at x^4 = 1 + 2 r^4
+    f_natural = 6e9
+    zt = 1000 * second_order(AC_FREQ, f_natural, 1 / np.sqrt(2)) * high_pass(AC_FREQ, 1e4)
+    r = 100e6 / f_natural
+    expected = f_natural * (1 + 2 * r ** 4) ** 0.25
+    assert measure.ac_figures(AC_FREQ, zt)["bw_ghz"] == pytest.approx(expected / 1e9, rel=0.005)
+
+
+def test_factor_of_two_moves_only_its_own_figure():
+    zt = 1000 * single_pole(AC_FREQ, 10e9) ** 2 * high_pass(AC_FREQ, 1e5)
+    base = measure.ac_figures(AC_FREQ, zt)
+
+    doubled = measure.ac_figures(AC_FREQ, 2 * zt)
+    assert doubled["zt_dbohm"] - base["zt_dbohm"] == pytest.approx(20 * np.log10(2), abs=1e-6)
+    assert doubled["bw_ghz"] == pytest.approx(base["bw_ghz"], rel=1e-9)
+
+    # The same response on a frequency scale twice as wide, with the reference still at 100 MHz
+    stretched = 1000 * single_pole(AC_FREQ, 20e9) ** 2 * high_pass(AC_FREQ, 2e5)
+    figures = measure.ac_figures(AC_FREQ, stretched)
+    assert figures["bw_ghz"] == pytest.approx(2 * base["bw_ghz"], rel=0.005)
+    assert figures["f_low_mhz"] == pytest.approx(2 * base["f_low_mhz"], rel=0.005)
+
+
+def test_swapped_outputs_fail():
+    zt = 1000 * single_pole(AC_FREQ, 10e9) ** 2 * high_pass(AC_FREQ, 1e5)
+    with pytest.raises(MeasureError, match="outp falls"):
+        measure.ac_figures(AC_FREQ, -zt)
+
+
+def test_rising_response_has_no_bandwidth():
+    # the pole written as a zero
+    zt = 1000 * (1 + jw(AC_FREQ) / (2 * np.pi * 6e9)) * high_pass(AC_FREQ, 1e5)
+    with pytest.raises(MeasureError, match="no upper cutoff"):
+        measure.ac_figures(AC_FREQ, zt)
+
+
+def test_larger_of_low_bump_and_high_peak_wins_in_either_order():
+    s, w_low = jw(AC_FREQ), 2 * np.pi * 1e6
+
+    def peak(damping):
+        return 20 * np.log10(1 / (2 * damping * np.sqrt(1 - damping ** 2)))
+
+    for low, high in ((0.3, 0.45), (0.45, 0.3)):
+        bump = s ** 2 / (s ** 2 + 2 * low * w_low * s + w_low ** 2)
+        zt = 1000 * bump * second_order(AC_FREQ, 8e9, high)
+        figures = measure.ac_figures(AC_FREQ, zt)
+        assert figures["peak_db"] == pytest.approx(max(peak(low), peak(high)), abs=0.05)
+        assert figures["peak_low_db"] == pytest.approx(peak(low), abs=0.05)
+
+
+def test_empty_and_garbled_sweeps_are_errors():
+    zt = 1000 * single_pole(AC_FREQ, 6e9) * high_pass(AC_FREQ, 1e5)
+    with pytest.raises(MeasureError, match="0 frequency points"):
+        measure.ac_figures([], [])
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.ac_figures(AC_FREQ, ["1000"] * 3 + ["overflow"] * (AC_FREQ.size - 3))
+    with pytest.raises(MeasureError, match="repeat"):
+        measure.ac_figures(np.append(AC_FREQ, AC_FREQ[40]), np.append(zt, zt[40]))
+    with pytest.raises(MeasureError, match="positive"):
+        measure.ac_figures(-AC_FREQ, zt)
+
+
 # Noise
 
 def test_white_noise_integral():
@@ -462,6 +532,23 @@ def test_known_jitter_in_either_order():
         assert figures["bit_errors"] == 0
 
 
+def test_exchanged_outputs_keep_their_jitter():
+    transitions = [k for k in range(FIRST + 2, prbs.PATTERN_BITS - 2) if PATTERN[k] != PATTERN[k - 1]]
+    t, vd = nrz(levels_of(BITS), 1.0, 30e-12, {transitions[10]: 7e-12, transitions[-10]: -5e-12})
+    figures = measure.eye_figures(t, -vd, PATTERN, T, FIRST)
+    assert figures["jitter_pp_ps"] == pytest.approx(12, abs=0.01)
+    assert figures["bit_errors"] == len(judged_index(0)) + len(judged_index(1))
+
+
+def test_same_eye_at_half_the_rate_has_twice_the_jitter():
+    transitions = [k for k in range(FIRST + 2, prbs.PATTERN_BITS - 2) if PATTERN[k] != PATTERN[k - 1]]
+    t, vd = nrz(levels_of(BITS), 1.3, 30e-12, {transitions[10]: 7e-12, transitions[-10]: -5e-12})
+    figures = measure.eye_figures(2 * t, vd, PATTERN, 2 * T, FIRST)
+    assert figures["jitter_pp_ps"] == pytest.approx(24, abs=0.01)
+    assert figures["open_pct"] == pytest.approx(100, abs=0.01)
+    assert figures["bit_errors"] == 0
+
+
 def test_jitter_outside_judged_bits_is_ignored():
     transitions = [k for k in range(1, FIRST) if PATTERN[k] != PATTERN[k - 1]]
     t, vd = nrz(levels_of(BITS), 1.3, 30e-12, {transitions[0]: 20e-12})
@@ -506,6 +593,53 @@ def test_wrong_bits_are_counted():
     assert figures["open_pct"] == pytest.approx(40, abs=0.01)
 
 
+def swapped_pair(first_two, last_two, position):
+    """Bits sent with one pair of the pattern exchanged, so that one edge goes the wrong way."""
+    edges = [k for k in range(FIRST + 2, prbs.PATTERN_BITS - 2)
+             if PATTERN[k - 2:k] == first_two and PATTERN[k:k + 2] == last_two]
+    k = edges[position]
+    sent = list(BITS)
+    sent[k - 1], sent[k] = sent[k], sent[k - 1]
+    return sent
+
+
+def test_swapped_edge_is_a_bit_error_and_closes_the_eye():
+    # 1 1 0 0 sent as 1 0 1 0 (a rising edge where the pattern falls), then 0 0 1 1 sent as
+    # 0 1 0 1, early and late in the pattern
+    for sent in (swapped_pair([1, 1], [0, 0], 1), swapped_pair([0, 0], [1, 1], -2)):
+        t, vd = nrz(levels_of(sent), 1.3, 30e-12)
+        figures = measure.eye_figures(t, vd, PATTERN, T, FIRST)
+        assert figures["bit_errors"] == 2
+        # a 1 at -50 mV and a 0 at +50 mV
+        assert figures["open_pct"] == pytest.approx(-100, abs=0.01)
+        assert figures["swing_mv"] == pytest.approx(100, abs=0.01)
+        # every edge still crosses on a bit boundary
+        assert figures["jitter_pp_ps"] == pytest.approx(0, abs=0.01)
+        assert figures["delay_ui"] == pytest.approx(1.8, abs=0.35)
+
+
+def test_swapped_edge_in_a_filtered_eye():
+    t, vd = rc_filtered(*nrz(levels_of(swapped_pair([1, 1], [0, 0], 1)), 1.3, 30e-12), tau=25e-12)
+    figures = measure.eye_figures(t, vd, PATTERN, T, FIRST)
+    good = measure.eye_figures(*rc_filtered(*nrz(levels_of(BITS), 1.3, 30e-12), tau=25e-12),
+                               PATTERN, T, FIRST)
+    assert figures["bit_errors"] == 2
+    assert figures["open_pct"] < -50
+    assert figures["delay_ui"] == pytest.approx(good["delay_ui"], abs=0.1)
+
+
+def test_factor_of_two_in_amplitude_or_bit_time():
+    t, vd = nrz(levels_of(BITS), 1.3, 30e-12)
+    doubled = measure.eye_figures(t, 2 * vd, PATTERN, T, FIRST)
+    assert doubled["swing_mv"] == pytest.approx(200, abs=0.01)
+    assert doubled["open_pct"] == pytest.approx(100, abs=0.01)
+
+    # judged at twice the rate, or at half the rate past the waveform's end
+    assert measure.eye_figures(t, vd, PATTERN, T / 2, FIRST)["bit_errors"] > 50
+    with pytest.raises(MeasureError, match="beyond the waveform"):
+        measure.eye_figures(t, vd, PATTERN, 2 * T, FIRST)
+
+
 def test_eye_does_not_depend_on_point_order():
     t, vd = rc_filtered(*nrz(levels_of(BITS), 1.3, 30e-12), tau=25e-12)
     t, vd = t[::4], vd[::4]
@@ -523,6 +657,21 @@ def test_bad_eye_input_is_an_error():
         measure.eye_figures(t, np.where(t > 1e-9, np.nan, vd), PATTERN, T, FIRST)
     with pytest.raises(MeasureError, match="at least 2"):
         measure.eye_figures(t[:1], vd[:1], PATTERN, T, FIRST)
+
+
+def test_empty_and_garbled_eye_input_is_an_error():
+    t, vd = nrz(levels_of(BITS), 1.3, 30e-12)
+    with pytest.raises(MeasureError, match="0 time points"):
+        measure.eye_figures([], [], PATTERN, T, FIRST)
+    with pytest.raises(MeasureError, match="outside a pattern of 0 bits"):
+        measure.eye_figures(t, vd, [], T, FIRST)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.eye_figures(t, ["0.05"] * (t.size - 1) + ["high"], PATTERN, T, FIRST)
+    with pytest.raises(MeasureError, match="0 and 1"):
+        measure.eye_figures(t, vd, PATTERN[:-1] + [2], T, FIRST)
+    for bit_time in (float("nan"), float("inf"), -T, 0.0):
+        with pytest.raises(MeasureError, match="bit time"):
+            measure.eye_figures(t, vd, PATTERN, bit_time, FIRST)
 
 
 def test_output_stuck_on_one_side_counts_errors_and_has_no_jitter():
