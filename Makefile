@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 SIGNOFF := PATH=$(abspath $(VENV))/bin:$$PATH signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gmid typical test pytest signoff pending plots crossings layout layout-plot clean
+.PHONY: all setup gmid typical test pytest signoff pending plots crossings model-runs layout layout-plot clean
 
 all: typical
 
@@ -47,6 +47,11 @@ layout-plot:
 # each block's shortest bench at the crossings, outside CI, into doc/crossings.md
 crossings: setup layout
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) -m apptia.crossings
+
+# PRBS15 eye and photodiode sweep on the model at every corner, outside CI, into doc/model_runs.md
+model-runs: setup layout
+	$(SIGNOFF) sim signoff/apptia.toml model -j 4
+	$(PY) -m apptia.model_runs -j 4
 
 pytest: setup
 	$(PY) -m pytest -q tests

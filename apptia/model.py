@@ -20,23 +20,27 @@ SOURCE = ROOT / "model" / "apptia.va"
 PHOTODIODE_F = 320e-15
 
 REFERENCE_HZ = 100e6
-# Poles and Cin are fitted over the band that sets the lane's bandwidth. Up to 10 GHz the
-# fits lean on the vo node's and stage 1's second-order fall and miss by up to 10 %.
+# Poles, zeros and capacitances are fitted over the band that sets the lane's bandwidth.
 FIT_BAND_HZ = (1e9, 6e9)
 OTA_REFERENCE_HZ = 1e3
 SENSE_BAND_HZ = (1e5, 3e6)
 CTL_HZ = 1e5
 
 # model parameters in the order of the Verilog-A source
-PARAMETERS = ("gm1", "gm2", "a2", "f2", "a3", "f3", "cin", "r1", "co", "gpa1", "fpa1",
-              "gpa2", "fpa2", "fsense", "gm_ota", "go_ota", "cint", "gm_sink")
+PARAMETERS = ("gm1", "cgs1", "c1", "gm2", "a2", "f2", "a3", "f3", "cin",
+              "r1", "tz_vo", "t1_vo", "t2_vo",
+              "gpa1", "tz_pa1", "t1_pa1", "t2_pa1", "gpa2", "tz_pa2", "t1_pa2", "t2_pa2",
+              "fsense", "gm_ota", "go_ota", "cint", "gm_sink")
 
 # printed as figures, in the units their names carry
-PRINTED = (("gm1_ms", "gm1", 1e3), ("gm2_ms", "gm2", 1e3), ("a2", "a2", 1), ("f2_ghz", "f2", 1e-9),
-           ("a3", "a3", 1), ("f3_ghz", "f3", 1e-9), ("cin_ff", "cin", 1e15), ("r1_ohm", "r1", 1),
-           ("co_ff", "co", 1e15), ("gpa1", "gpa1", 1), ("fpa1_ghz", "fpa1", 1e-9), ("gpa2", "gpa2", 1),
-           ("fpa2_ghz", "fpa2", 1e-9), ("fsense_mhz", "fsense", 1e-6), ("gm_ota_us", "gm_ota", 1e6),
-           ("cint_pf", "cint", 1e12), ("gm_sink_ms", "gm_sink", 1e3))
+PRINTED = (("gm1_ms", "gm1", 1e3), ("cgs1_ff", "cgs1", 1e15), ("c1_ff", "c1", 1e15),
+           ("gm2_ms", "gm2", 1e3), ("a2", "a2", 1), ("f2_ghz", "f2", 1e-9), ("a3", "a3", 1),
+           ("f3_ghz", "f3", 1e-9), ("cin_ff", "cin", 1e15), ("r1_ohm", "r1", 1),
+           ("tz_vo_ps", "tz_vo", 1e12), ("t1_vo_ps", "t1_vo", 1e12), ("t2_vo_ps", "t2_vo", 1e12),
+           ("gpa1", "gpa1", 1), ("tz_pa1_ps", "tz_pa1", 1e12), ("t1_pa1_ps", "t1_pa1", 1e12),
+           ("t2_pa1_ps", "t2_pa1", 1e12), ("gpa2", "gpa2", 1), ("tz_pa2_ps", "tz_pa2", 1e12),
+           ("t1_pa2_ps", "t1_pa2", 1e12), ("t2_pa2_ps", "t2_pa2", 1e12), ("fsense_mhz", "fsense", 1e-6),
+           ("gm_ota_us", "gm_ota", 1e6), ("cint_pf", "cint", 1e12), ("gm_sink_ms", "gm_sink", 1e3))
 
 
 class ModelError(MeasureError):
@@ -44,6 +48,13 @@ class ModelError(MeasureError):
 
 
 # Fits
+
+def _least_squares(columns, target):
+    matrix = np.stack(columns, axis=1)
+    solution, *_ = np.linalg.lstsq(np.concatenate([matrix.real, matrix.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)
+    return solution
+
 
 def _at(freq, values, target):
     """Complex value at a frequency, interpolated on log frequency."""
@@ -88,6 +99,40 @@ def fit_pole(freq, response, reference_hz, band, what):
     return gain, 1.0 / slope
 
 
+def fit_pole_pair(freq, response, reference_hz, band, what):
+    """Gain and time constants of H0 (1 + s tz) / (1 + s t1 + s^2 t2^2), fitted to a response.
+
+    The fit is linear in the coefficients (H D = H0 N over the band, real and imaginary
+    parts together). A response that needs no s^2 term gets t2 = 0, a single pole with
+    its zero. The zero may lie in either half-plane, the poles must be stable.
+    """
+    freq, traces = measure._sweep(freq, {what: measure._complex_array(response, what)})
+    response = traces[what]
+    h0 = _at(freq, response, reference_hz)
+    if h0 == 0 or abs(h0.imag) > 0.2 * abs(h0.real):
+        raise ModelError(f"{what} is not real at {reference_hz:g} Hz ({h0:.4g})")
+    inside = _in_band(freq, band, what)
+    s = 2j * np.pi * freq[inside]
+    h = response[inside]
+    sr = 2j * np.pi * reference_hz
+
+    gain = h0.real
+    for _ in range(3):
+        a1, a2, tz = _least_squares([h * s, h * s * s, -gain * s], gain - h)
+        if a2 <= 0:
+            a2 = 0.0
+            a1, tz = _least_squares([h * s, -gain * s], gain - h)
+        if a1 <= 0:
+            raise ModelError(f"{what} shows no stable pole between {band[0]:g} and {band[1]:g} Hz")
+        gain = (h0 * (1 + a1 * sr + a2 * sr * sr) / (1 + tz * sr)).real
+    return float(gain), float(tz), float(a1), float(np.sqrt(a2))
+
+
+def pole_pair(gain, tz, t1, t2, freq):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return gain * (1 + s * tz) / (1 + s * t1 + (s * t2) ** 2)
+
+
 def booster_product(params, freq):
     """A2(s) A3(s) with one pole each."""
     s = 1j * np.asarray(freq, dtype=float)
@@ -95,16 +140,38 @@ def booster_product(params, freq):
 
 
 def input_admittance(params, freq):
-    """gm1 (1 - A2 A3) + gm2 + s Cin, the core's input with the DC loop left out."""
+    """(gm1 + s Cgs1)(1 - A2 A3) + gm2 + s Cin, the core's input with the DC loop left out."""
     freq = np.asarray(freq, dtype=float)
-    return (params["gm1"] * (1 - booster_product(params, freq)) + params["gm2"]
-            + 2j * np.pi * freq * params["cin"])
+    s = 2j * np.pi * freq
+    return ((params["gm1"] + s * params["cgs1"]) * (1 - booster_product(params, freq))
+            + params["gm2"] + s * params["cin"])
+
+
+def _gain_from_input(params, freq):
+    """o2 per volt at the input: M1's drive into vo and the two stages."""
+    s = 2j * np.pi * freq
+    drive = (params["gm1"] + s * params["c1"]) * (1 - booster_product(params, freq))
+    return (drive * pole_pair(params["r1"], params["tz_vo"], params["t1_vo"], params["t2_vo"], freq)
+            * pole_pair(params["gpa1"], params["tz_pa1"], params["t1_pa1"], params["t2_pa1"], freq)
+            * pole_pair(params["gpa2"], params["tz_pa2"], params["t1_pa2"], params["t2_pa2"], freq))
+
+
+def lane_transimpedance(params, freq, photodiode_f=PHOTODIODE_F):
+    """outp - outn per ampere of photocurrent, with the DC loop closed around the lane."""
+    freq = np.asarray(freq, dtype=float)
+    s = 2j * np.pi * freq
+    gain = _gain_from_input(params, freq)
+    sink = (params["gm_sink"] * params["gm_ota"] / (params["go_ota"] + s * params["cint"])
+            / (1 + s / (2 * np.pi * params["fsense"])))
+    vin = 1 / (input_admittance(params, freq) + s * photodiode_f + sink * gain)
+    return gain * vin
 
 
 # Block parameters
 
 def core_parameters(freq, vin, vx, vy, vo, zout, photodiode_f=PHOTODIODE_F):
-    """gm1, gm2, A2 and A3 with their poles, Cin, R1 and the vo node's capacitance.
+    """Input side (gm1, Cgs1, gm2, A2 and A3 with their poles, Cin), M1's drive into vo
+    (gm1 and C1) and the vo node (R1, its zero and pole pair).
 
     vin, vx, vy and vo answer 1 A into the input, zout answers 1 A into vo alone.
     """
@@ -120,43 +187,53 @@ def core_parameters(freq, vin, vx, vy, vo, zout, photodiode_f=PHOTODIODE_F):
         raise ModelError(f"A2 is {a2:.3g}, the pass device must carry the input to x in phase")
     if a3 >= 0:
         raise ModelError(f"A3 is {a3:.3g}, the booster must invert")
-    r1, f_out = fit_pole(freq, traces["zout"], REFERENCE_HZ, FIT_BAND_HZ, "vo impedance")
+    r1, tz_vo, t1_vo, t2_vo = fit_pole_pair(freq, traces["zout"], REFERENCE_HZ, FIT_BAND_HZ, "vo impedance")
 
     # M1's current leaves vo through the output impedance
-    i1 = -_at(freq, traces["vo"], REFERENCE_HZ) / _at(freq, traces["zout"], REFERENCE_HZ)
-    drive = _at(freq, traces["vy"] - traces["vin"], REFERENCE_HZ)
-    gm1 = (i1 / drive).real
+    drive = traces["vy"] - traces["vin"]
+    if np.any(drive == 0):
+        raise ModelError("vy equals the input inside the sweep")
+    transfer = -traces["vo"] / traces["zout"] / drive
+    gm1 = _at(freq, transfer, REFERENCE_HZ).real
     if gm1 <= 0:
         raise ModelError(f"gm1 comes out {gm1:.3g} S")
+    inside = _in_band(freq, FIT_BAND_HZ, "M1's drive")
+    omega = 2 * np.pi * freq[inside]
+    c1 = float(np.sum(transfer[inside].imag * omega) / np.sum(omega * omega))
 
     # gm2 is the rest of the input conductance, with M4 and the sink's output conductance
     admittance = 1.0 / traces["vin"]
-    gm2 = _at(freq, admittance, REFERENCE_HZ).real - gm1 * (1 - a2 * a3)
-    if gm2 < 0:
-        raise ModelError(f"gm2 comes out {gm2:.3g} S, below zero")
+    params = {"gm1": gm1, "cgs1": 0.0, "c1": c1, "gm2": 0.0, "a2": a2, "f2": f2, "a3": a3, "f3": f3,
+              "cin": 0.0, "r1": r1, "tz_vo": tz_vo, "t1_vo": t1_vo, "t2_vo": t2_vo}
+    params["gm2"] = _at(freq, admittance - input_admittance(params, freq), REFERENCE_HZ).real
+    if params["gm2"] < 0:
+        raise ModelError(f"gm2 comes out {params['gm2']:.3g} S, below zero")
 
-    params = {"gm1": gm1, "gm2": gm2, "a2": a2, "f2": f2, "a3": a3, "f3": f3, "cin": 0.0,
-              "r1": r1, "co": 1.0 / (2 * np.pi * r1 * f_out)}
-
-    # Cin: what the input's susceptance holds beyond the booster, less the photodiode
-    inside = _in_band(freq, FIT_BAND_HZ, "Cin")
-    omega = 2 * np.pi * freq[inside]
-    rest = np.imag(admittance[inside] - input_admittance(params, freq[inside]))
-    params["cin"] = float(np.sum(rest * omega) / np.sum(omega * omega)) - photodiode_f
-    if params["cin"] < 0:
-        raise ModelError(f"Cin comes out {params['cin'] * 1e15:.1f} fF, below zero")
+    # Cgs1 is lifted by the booster, Cin is the rest of the input's capacitance
+    s = 2j * np.pi * freq[inside]
+    booster = 1 - booster_product(params, freq[inside])
+    rest = admittance[inside] - input_admittance(params, freq[inside])
+    cgs1, cin = _least_squares([s * booster, s], rest)
+    params["cgs1"] = float(cgs1)
+    params["cin"] = float(cin) - photodiode_f
+    if params["cgs1"] < 0 or params["cin"] < 0:
+        raise ModelError(f"Cgs1 {cgs1 * 1e15:.1f} fF and Cin {params['cin'] * 1e15:.1f} fF "
+                         "must not be below zero")
     return params
 
 
 def pa_parameters(freq, o1, o2):
-    """Gain and pole of each post-amplifier stage; o1 and o2 answer 1 V on stage 1's input."""
+    """Gain, zero and pole pair of each post-amplifier stage; o1 and o2 answer 1 V on
+    stage 1's input."""
     freq, traces = measure._sweep(freq, {"o1": measure._complex_array(o1, "o1"),
                                          "o2": measure._complex_array(o2, "o2")})
     if np.any(traces["o1"] == 0):
         raise ModelError("stage 1's output is zero inside the sweep")
-    gpa1, fpa1 = fit_pole(freq, traces["o1"], REFERENCE_HZ, FIT_BAND_HZ, "stage 1")
-    gpa2, fpa2 = fit_pole(freq, traces["o2"] / traces["o1"], REFERENCE_HZ, FIT_BAND_HZ, "stage 2")
-    return {"gpa1": gpa1, "fpa1": fpa1, "gpa2": gpa2, "fpa2": fpa2}
+    params = {}
+    for stage, response in (("pa1", traces["o1"]), ("pa2", traces["o2"] / traces["o1"])):
+        gain, tz, t1, t2 = fit_pole_pair(freq, response, REFERENCE_HZ, FIT_BAND_HZ, f"stage {stage[-1]}")
+        params |= {f"g{stage}": gain, f"tz_{stage}": tz, f"t1_{stage}": t1, f"t2_{stage}": t2}
+    return params
 
 
 def dcloop_parameters(freq_ota, iota, freq_ctl, ictl, isink):
@@ -181,11 +258,11 @@ def dcloop_parameters(freq_ota, iota, freq_ctl, ictl, isink):
             "gm_sink": gm_sink}
 
 
-def agreement_pct(model_bw, lane_bw):
-    """Model bandwidth error as a share of the transistor lane's."""
-    if not lane_bw > 0 or not model_bw > 0:
-        raise ModelError(f"bandwidths must be positive (model {model_bw}, lane {lane_bw})")
-    return 100.0 * abs(model_bw - lane_bw) / lane_bw
+def agreement_pct(model_value, lane_value):
+    """Absolute model error as a share of the transistor lane's figure (bandwidth, low cutoff)."""
+    if not lane_value > 0 or not model_value > 0:
+        raise ModelError(f"figures must be positive (model {model_value}, lane {lane_value})")
+    return 100.0 * abs(model_value - lane_value) / lane_value
 
 
 def model_card(params, name="apptia_lane"):
@@ -252,7 +329,7 @@ def extract(folder, header, netlist):
         raise ModelError("the core's two sweeps differ in frequency")
     params = core_parameters(freq, data["vin"], data["vx"], data["vy"], data["vo"], out["zout"])
 
-    levels = (f".param vo_level={core['vo_v']:.6f}\n.param ref_level={core['ref_v']:.6f}\n"
+    levels = (f".param vo_level={core['vo_v']:.6f}\n"
               f".param in_level={core['in_v']:.6f}\n.param out_level={core['out_cm_v']:.6f}\n"
               f".param gate_level={core['gate_v']:.6f}")
     run_deck("pa", folder, common | {"PARAMS": levels})
@@ -309,6 +386,9 @@ def main():
     print(f"peak_db = {model['peak_db']:.4f}")
     print(f"f_low_mhz = {model['f_low_mhz']:.4f}")
     print(f"bw_error_pct = {error:.3f}")
+    print(f"lane_peak_db = {lane['peak_db']:.4f}")
+    print(f"peak_error_db = {model['peak_db'] - lane['peak_db']:.4f}")
+    print(f"f_low_error_pct = {agreement_pct(model['f_low_mhz'], lane['f_low_mhz']):.3f}")
     return 0
 
 

@@ -68,7 +68,10 @@ def ac_run(folder, params, osdi, cdep_ff):
 def prbs15_case(corner, osdi):
     params = load_parameters(corner)
     figures = eye_run(OUT / corner / "prbs15", params, osdi, prbs.prbs15(PRBS15_BITS), PHOTODIODE_FF, 5)
-    return {"corner": corner} | figures
+    short = eye_run(OUT / corner / "prbs7", params, osdi, prbs.pattern(), PHOTODIODE_FF, 2)
+    return {"corner": corner} | figures | {"prbs7_open_pct": short["open_pct"],
+                                           "prbs7_jitter_pp_ps": short.get("jitter_pp_ps", float("nan")),
+                                           "prbs7_swing_mv": short["swing_mv"]}
 
 
 def sweep_case(corner, cdep_ff, osdi):
@@ -124,14 +127,19 @@ def report(prbs15_rows, sweep_rows):
         "photodiode. The eye is judged as the lane's eye bench judges it, from bit "
         f"{prbs.FIRST_JUDGED_BIT + 1} on.",
         "",
-        "| Corner | Opening (%) | Jitter (ps) | Bit errors | Swing (mV) | Misses |",
-        "|---|---|---|---|---|---|",
+        "The PRBS7 columns are the model's own run of the lane's eye bench pattern, for comparison "
+        "with the transistor eye rows.",
+        "",
+        "| Corner | Opening (%) | Jitter (ps) | Bit errors | Swing (mV) | PRBS7 opening (%) | "
+        "PRBS7 jitter (ps) | PRBS7 swing (mV) | Misses |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in prbs15_rows:
         misses = ", ".join(prbs15_misses(row)) or "none"
         jitter = f"{row['jitter_pp_ps']:.1f}" if "jitter_pp_ps" in row else "no crossing"
         lines.append(f"| {row['corner']} | {row['open_pct']:.1f} | {jitter} | {row['bit_errors']} | "
-                     f"{row['swing_mv']:.1f} | {misses} |")
+                     f"{row['swing_mv']:.1f} | {row['prbs7_open_pct']:.1f} | {row['prbs7_jitter_pp_ps']:.1f} | "
+                     f"{row['prbs7_swing_mv']:.1f} | {misses} |")
     lines += [
         "",
         "## Photodiode capacitance",

@@ -8,9 +8,10 @@ from apptia import measure, model, spicedata
 
 FREQ = np.logspace(7, np.log10(40e9), 141)
 
-CORE = {"gm1": 7e-3, "gm2": 6e-3, "a2": 4.0, "f2": 4e9, "a3": -1.5, "f3": 7e9, "cin": 300e-15,
-        "r1": 320.0, "co": 110e-15}
-LANE = CORE | {"gpa1": 1.8, "fpa1": 7e9, "gpa2": 2.0, "fpa2": 7e9, "fsense": 2e6, "gm_ota": 2.8e-6,
+CORE = {"gm1": 7e-3, "cgs1": 55e-15, "c1": 40e-15, "gm2": 6e-3, "a2": 4.0, "f2": 4e9, "a3": -1.5,
+        "f3": 6e9, "cin": 250e-15, "r1": 320.0, "tz_vo": 13e-12, "t1_vo": 38e-12, "t2_vo": 23e-12}
+LANE = CORE | {"gpa1": 1.8, "tz_pa1": 32e-12, "t1_pa1": 28e-12, "t2_pa1": 20e-12, "gpa2": 2.0,
+               "tz_pa2": 10e-12, "t1_pa2": 33e-12, "t2_pa2": 0.0, "fsense": 2e6, "gm_ota": 2.8e-6,
                "go_ota": 5e-9, "cint": 17e-12, "gm_sink": 6.5e-3}
 
 
@@ -20,8 +21,8 @@ def core_block(params, freq=FREQ, photodiode_f=model.PHOTODIODE_F):
     vin = 1 / (model.input_admittance(params, freq) + 2 * np.pi * s * photodiode_f)
     vx = params["a2"] / (1 + s / params["f2"]) * vin
     vy = params["a3"] / (1 + s / params["f3"]) * vx
-    zout = params["r1"] / (1 + 2 * np.pi * s * params["r1"] * params["co"])
-    vo = -params["gm1"] * (vy - vin) * zout
+    zout = model.pole_pair(params["r1"], params["tz_vo"], params["t1_vo"], params["t2_vo"], freq)
+    vo = -(params["gm1"] + 2 * np.pi * s * params["c1"]) * (vy - vin) * zout
     return vin, vx, vy, vo, zout
 
 
@@ -33,6 +34,27 @@ def test_one_pole_is_fitted_exactly(gain, pole):
     # the 100 MHz value carries the pole's 1e8/fp of phase, a few 1e-4 of gain
     assert fitted_gain == pytest.approx(gain, rel=1e-3)
     assert fitted_pole == pytest.approx(pole, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, tz, t1, t2", [(1.9, 32e-12, 28e-12, 20e-12), (-2.1, -8e-12, 30e-12, 18e-12),
+                                              (320.0, 13e-12, 38e-12, 23e-12)])
+def test_pole_pair_is_fitted_exactly(gain, tz, t1, t2):
+    response = model.pole_pair(gain, tz, t1, t2, FREQ)
+    got = model.fit_pole_pair(FREQ, response, 1e8, (1e9, 6e9), "h")
+    assert got == pytest.approx((gain, tz, t1, t2), rel=1e-3)
+
+
+def test_one_pole_with_a_zero_gets_no_square_term():
+    response = model.pole_pair(2.0, 10e-12, 33e-12, 0.0, FREQ)
+    got = model.fit_pole_pair(FREQ, response, 1e8, (1e9, 6e9), "h")
+    assert got[:3] == pytest.approx((2.0, 10e-12, 33e-12), rel=1e-3)
+    assert got[3] == 0.0
+
+
+def test_pole_pair_of_an_unstable_response_is_an_error():
+    response = model.pole_pair(2.0, 0.0, -30e-12, 20e-12, FREQ)
+    with pytest.raises(model.ModelError, match="no stable pole"):
+        model.fit_pole_pair(FREQ, response, 1e8, (1e9, 6e9), "h")
 
 
 def test_rising_response_has_no_pole():
@@ -55,7 +77,7 @@ def test_core_parameters_come_back():
 
 def test_booster_off_leaves_a_plain_common_gate_input():
     # with A3 = 0 the input is gm1 + gm2, so 1 A gives 1 / 13 mS = 76.9 Ohm at low frequency
-    plain = CORE | {"a3": 0.0}
+    plain = CORE | {"a3": 0.0, "cgs1": 0.0}
     admittance = model.input_admittance(plain, np.array([1e6]))[0]
     assert admittance.real == pytest.approx(13e-3, rel=1e-6)
     assert 1 / abs(admittance) == pytest.approx(76.92, rel=1e-3)
@@ -94,13 +116,13 @@ def test_short_core_result_is_an_error():
 # Post-amplifier and DC loop
 
 def test_stage_gains_and_poles_come_back():
-    o1 = -1.8 / (1 + 1j * FREQ / 7e9)
-    o2 = o1 * -2.1 / (1 + 1j * FREQ / 8e9)
+    o1 = model.pole_pair(-1.8, 32e-12, 28e-12, 20e-12, FREQ)
+    o2 = o1 * model.pole_pair(2.1, 10e-12, 30e-12, 15e-12, FREQ)
     got = model.pa_parameters(FREQ, o1, o2)
-    assert got["gpa1"] == pytest.approx(-1.8, rel=1e-3)
-    assert got["gpa2"] == pytest.approx(-2.1, rel=1e-3)
-    assert got["fpa1"] == pytest.approx(7e9, rel=1e-3)
-    assert got["fpa2"] == pytest.approx(8e9, rel=1e-3)
+    want = {"gpa1": -1.8, "tz_pa1": 32e-12, "t1_pa1": 28e-12, "t2_pa1": 20e-12,
+            "gpa2": 2.1, "tz_pa2": 10e-12, "t1_pa2": 30e-12, "t2_pa2": 15e-12}
+    for key, value in want.items():
+        assert got[key] == pytest.approx(value, rel=1e-3), key
 
 
 def test_dc_loop_parameters_come_back():
@@ -189,8 +211,10 @@ def _model_ac(tmp_path, params, photodiode=True):
 def test_compiled_model_without_booster_is_a_common_gate_stage(tmp_path):
     # no booster, no DC loop, no capacitance: Zin = 1 / (gm1 + gm2) = 76.9 Ohm and
     # Zt = gm1 / (gm1 + gm2) x R1 x 1.8 x 2.0 = 620.3 Ohm, both flat to 100 MHz
-    plain = LANE | {"a3": 0.0, "cin": 0.0, "gm_sink": 0.0, "f2": 1e12, "f3": 1e12, "co": 1e-18,
-                    "fpa1": 1e12, "fpa2": 1e12}
+    flat = {"tz_vo": 0.0, "t1_vo": 1e-15, "t2_vo": 0.0, "tz_pa1": 0.0, "t1_pa1": 1e-15, "t2_pa1": 0.0,
+            "tz_pa2": 0.0, "t1_pa2": 1e-15, "t2_pa2": 0.0}
+    plain = LANE | flat | {"a3": 0.0, "cgs1": 0.0, "c1": 0.0, "cin": 0.0, "gm_sink": 0.0,
+                           "f2": 1e12, "f3": 1e12}
     freq, data = _model_ac(tmp_path, plain, photodiode=False)
     index = int(np.argmin(np.abs(freq - 1e8)))
     assert abs(data["zin"][index]) == pytest.approx(1 / 13e-3, rel=1e-3)
@@ -199,12 +223,27 @@ def test_compiled_model_without_booster_is_a_common_gate_stage(tmp_path):
 
 def test_compiled_model_matches_its_equations(tmp_path):
     freq, data = _model_ac(tmp_path, LANE)
-    s = 1j * freq
-    vin = 1 / (model.input_admittance(LANE, freq) + 2 * np.pi * s * model.PHOTODIODE_F)
-    vo = LANE["gm1"] * (1 - model.booster_product(LANE, freq)) * vin * LANE["r1"] \
-        / (1 + 2 * np.pi * s * LANE["r1"] * LANE["co"])
-    zt = vo * LANE["gpa1"] / (1 + s / LANE["fpa1"]) * LANE["gpa2"] / (1 + s / LANE["fpa2"])
-    above_loop = freq > 50e6
-    assert np.allclose(data["zt"][above_loop], zt[above_loop], rtol=0.01)
+    zt = model.lane_transimpedance(LANE, freq)
+    assert np.allclose(data["zt"], zt, rtol=1e-3, atol=1e-3)
     figures = measure.ac_figures(freq, data["zt"])
-    assert figures["f_low_mhz"] < 1.0
+    assert 0.1 < figures["f_low_mhz"] < 1.0
+
+
+def test_compiled_model_in_transient_follows_its_ac(tmp_path):
+    # a 1 uA sine at 1 GHz must come out at |Zt(1 GHz)| uV once the start has died away
+    osdi = model.compile_model(tmp_path)
+    deck = tmp_path / "tran.sp"
+    deck.write_text(
+        "model tran\n.control\npre_osdi " + str(osdi) + "\n.endc\n"
+        "ipd 0 in dc 0.5m sin(0.5m 1u 1g)\ncpd in 0 320f\nnlane in outp outn apptia_lane\n"
+        + model.model_card(LANE) + "\n"
+        ".control\nset wr_singlescale\nset wr_vecnames\ntran 2p 12n 0 2p\n"
+        "let vd = v(outp) - v(outn)\nwrdata tran.txt vd\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    t, data = spicedata.read(tmp_path / "tran.txt", "time", ("vd",))
+    late = t > 10e-9
+    amplitude = (data["vd"][late].max() - data["vd"][late].min()) / 2
+    expected = abs(model.lane_transimpedance(LANE, np.array([1e9]))[0]) * 1e-6
+    assert amplitude == pytest.approx(expected, rel=0.01)

@@ -4,7 +4,6 @@ model pa: gain and pole of each post-amplifier stage at the lane's levels
 .include @ROOT@/benches/lane_load.sp
 
 .param vo_level = 0.9
-.param ref_level = 0.9
 .param in_level = 0.25
 @PARAMS@
 
@@ -12,9 +11,12 @@ vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 xbias vbn vbp vg2 xr vbt vbo vbs vdd 0 bias_gen
 
-* stage 1 input at the core's and the replica's levels
+* stage 1 driven at the core's level, against the replica
+* ref is no AC ground at GHz (its filter capacitor returns to strk, which is tied to vdd
+* and vss through some hundred ohms), so the replica itself drives it.
 vvo vo 0 dc {vo_level} ac 1
-vref ref 0 dc {ref_level}
+xrep ref yr yr vbn vbp vg2 xr vbs vdd 0 cgff_replica
+xcw_ref ref 0 cparasitic c=8f
 
 xpa1 vo ref o1p o1n vbt vdd 0 pa_stage1
 xpa2 o1p o1n outp outn vbt vdd 0 pa_stage2

@@ -53,3 +53,27 @@ The booster loop's |A2A3| at 100 MHz runs from 4.9 (ss_hot) to 7.6 (ff_cold), ag
 ## Bandwidth
 
 With the core and pa_stage1 extracted the lane gives 4.7 GHz at ss_cold, 4.4 GHz at ss_hot, 5.8 GHz at tt and 7.0 GHz at ff_cold (5.3, 5.0, 6.5 and 7.8 GHz on the schematics), so the bandwidth row is open at the slow corners. At ss_hot the core's output, stage 1 and stage 2 each sit between 5.6 and 7.4 GHz, so no single block sets it. doc/attempts/bandwidth.md gives the three attempts and why resistive-load stages at 1.08 V stop near this figure.
+
+## Behavioural model
+
+The model (`model/apptia.va`, compiled with OpenVAF) is the lane's small-signal equations around the 0.5 mA operating point. The photocurrent meets the input admittance gm1 (1 - A2(s) A3(s)) + gm2 + s Cin, where A2 (in to x) is positive and A3 (x to vy) negative, each with one pole. M1 carries gm1 (vy - vin) out of vo, which is R1 with the vo node's capacitance Co. Each post-amplifier stage is a gain and a pole. The DC loop is a one-pole sense filter, the OTA's Gm into the capacitance on ctl, and the sink's gm back at the input. The photodiode and pad stay in the bench, outside the model's Cin.
+
+The `model` bench of `signoff/apptia.toml` takes every parameter from three block decks at the corner, with cgff_core and pa_stage1 as their extracted netlists.
+
+| Deck | Set-up | Parameters |
+|---|---|---|
+| core | the core with its replica, both post-amplifier stages and the DC loop as loads, the loop cut at the sink gate and the gate searched until outp - outn is zero; 1 A into the input, then 1 A into vo alone | A2, A3 and their poles from v(x)/v(in) and v(vy)/v(x); R1 and Co from the vo impedance; gm1 from M1's current over vy - in; gm2 as the rest of the input conductance; Cin as the rest of the input susceptance |
+| pa | stage 1 driven at the core's vo and ref levels, stage 2, the next-stage load and the DC loop's sense inputs | each stage's gain and pole |
+| dcloop | the sensed outputs at the lane's common mode, ctl and the sink gate held at the searched level, the sink drain at the input level | OTA Gm and the sense pole, the capacitance on ctl, the sink's gm |
+
+Poles and Cin are fitted over 1 to 6 GHz, the band that sets the lane's bandwidth. gm2 also carries the output conductance of M4 and the sink, a few percent of it. The bench then runs the lane's own ac on transistors and the model's ac, and prints both bandwidths and their difference over the lane's (`bw_error_pct`, at most 10 %).
+
+The model carries what is too long for transistors: the PRBS15 eye and the photodiode sweep of `make model-runs`, in `doc/model_runs.md`. Its bandwidth tracks the lane within 5 % at every corner, but it shows more peaking at ff_cold (1.7 dB against 1.3 dB on transistors), because the single poles of A2 and A3 leave out the feedforward through Cgd3 that flattens the booster's phase.
+
+## Four-lane array
+
+`cells/apptia_quad.sp` places four lanes side by side at the link's channel pitch. Each lane keeps its own bias generator, so a fault or a supply step in one lane's bias reaches no other. Each lane's vdd and vss come out as their own pins, and the supply network that a user would have (rail resistance between neighbouring taps, bond-wire inductance to the pads, pad decoupling) is a bench subcircuit. The inner lanes are the worst placed, so the victim is an inner lane.
+
+The crosstalk benches run in `signoff/apptia_quad.toml`, with every cell as its schematic, because four extracted lanes in a transient take too long for CI. The victim's PRBS7 eye (0.5 mA average, 100 uA peak-to-peak) is judged with the three other lanes running uncorrelated patterns at 1 mA average and 400 uA peak-to-peak, and its rows mirror the specification's eye rows at every corner. The ac bench prints the coupling from one aggressor's input to the victim's differential output.
+
+The coupling paths we expect are the shared ground, which carries every aggressor's photocurrent back from its sink and M4, and the shared supply, whose current moves little because every branch of the lane is biased by a mirror. The core's input is referred to ground, so ground bounce at the victim's M4 and sink reaches its input as a current through their output conductance and through the 320 fF photodiode when the photodiode's cathode is returned elsewhere.
