@@ -28,8 +28,18 @@ typical: setup layout
 	@cat build/signoff/apptia.sim.ac/spec/table.md build/signoff/apptia.sim.eye/spec/table.md
 
 # datasheet plots, committed under doc/plots
-plots: typical gmid layout-plot
-	$(PY) -m apptia.plots --out doc/plots
+# The photodiode sweep comes from the model runs, which have no rule here yet.
+MODEL_RUNS := build/model_runs/pd_sweep.csv
+PLOT_JOBS := 2
+
+# A missed row makes signoff sim exit 1, and the plots show misses as they are, so the lane
+# runs' status is ignored. apptia.plots fails on any run that left no waveform or figures.
+plots: setup gmid layout-plot $(MODEL_RUNS)
+	-$(SIGNOFF) sim signoff/apptia.toml ac -j $(PLOT_JOBS)
+	-$(SIGNOFF) sim signoff/apptia.toml noise -j $(PLOT_JOBS)
+	-$(SIGNOFF) sim signoff/apptia.toml eye -j $(PLOT_JOBS)
+	$(SIGNOFF) sim signoff/apptia_levels.toml power --corner tt
+	$(PY) -m apptia.plots --out doc/plots --pd-sweep $(MODEL_RUNS)
 	cp build/gmid/gmid_tt.png doc/plots/gmid_tt.png
 
 # drawn cells, from the kit's PCells
