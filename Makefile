@@ -28,13 +28,13 @@ typical: setup layout
 	@cat build/signoff/apptia.sim.ac/spec/table.md build/signoff/apptia.sim.eye/spec/table.md
 
 # datasheet plots, committed under doc/plots
-# The photodiode sweep comes from the model runs, which have no rule here yet.
+# The photodiode sweep comes from the model runs.
 MODEL_RUNS := build/model_runs/pd_sweep.csv
-PLOT_JOBS := 2
+PLOT_JOBS := 4
 
 # A missed row makes signoff sim exit 1, and the plots show misses as they are, so the lane
 # runs' status is ignored. apptia.plots fails on any run that left no waveform or figures.
-plots: setup gmid layout-plot $(MODEL_RUNS)
+plots: setup gmid layout-plot model-runs
 	-$(SIGNOFF) sim signoff/apptia.toml ac -j $(PLOT_JOBS)
 	-$(SIGNOFF) sim signoff/apptia.toml noise -j $(PLOT_JOBS)
 	-$(SIGNOFF) sim signoff/apptia.toml eye -j $(PLOT_JOBS)
