@@ -17,7 +17,9 @@ DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "model" / "apptia.va"
 
 # photodiode and pad, kept in the bench and out of the model's Cin
-PHOTODIODE_F = 320e-15
+DEPLETION_F = 220e-15
+PAD_F = 100e-15
+PHOTODIODE_F = DEPLETION_F + PAD_F
 
 REFERENCE_HZ = 100e6
 # Poles, zeros and capacitances are fitted over the band that sets the lane's bandwidth.
@@ -288,7 +290,7 @@ def compile_model(folder):
     return osdi
 
 
-def run_deck(name, folder, substitutions):
+def run_deck(name, folder, substitutions, environment=None):
     """Fill in a deck from benches/model, run it in the folder, and return its echoed values."""
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in substitutions.items():
@@ -301,7 +303,7 @@ def run_deck(name, folder, substitutions):
     log = Path(folder) / f"{name}.log"
     with log.open("w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, env=environment)
     output = log.read_text()
     if result.returncode != 0 or _ERROR.search(output):
         raise ModelError(f"{name}.sp failed, see {log}")
@@ -343,14 +345,16 @@ def extract(folder, header, netlist):
     return params
 
 
-def model_ac(folder, params, osdi):
-    run_deck("model_ac", folder, {"ROOT": ROOT, "OSDI": osdi, "MODEL": model_card(params)})
+def model_ac(folder, params, osdi, depletion_f=DEPLETION_F):
+    run_deck("model_ac", folder, {"ROOT": ROOT, "OSDI": osdi, "MODEL": model_card(params),
+                                  "CDEP": f"{depletion_f * 1e15:g}f"})
     freq, data = spicedata.read(Path(folder) / "model_ac.txt", "frequency", ("zt",))
     return measure.ac_figures(freq, data["zt"])
 
 
-def lane_ac(folder, header, netlist):
-    run_deck("lane", folder, {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT})
+def lane_ac(folder, header, netlist, depletion_f=DEPLETION_F, environment=None):
+    run_deck("lane", folder, {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT,
+                              "CDEP": f"{depletion_f * 1e15:g}f"}, environment)
     freq, data = spicedata.read(Path(folder) / "lane_ac.txt", "frequency", ("zt",))
     return measure.ac_figures(freq, data["zt"])
 

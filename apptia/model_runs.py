@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -10,7 +11,9 @@ from pathlib import Path
 from apptia import measure, model, prbs, spicedata
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-PARAMETERS = Path("build/signoff/apptia.sim.model/spec/model/{corner}/model_params.json")
+BENCH_RUN = Path("build/signoff/apptia.sim.model/spec/model/{corner}")
+# the start-up file signoff wrote for that run, which loads the kit's device models
+SPICE_INIT = Path("build/signoff/apptia.sim.model/spice")
 OUT = Path("build/model_runs")
 REPORT = Path("doc/model_runs.md")
 COMMAND = "make model-runs"
@@ -28,7 +31,7 @@ ZT_MIN_DBOHM = 57
 
 
 def load_parameters(corner):
-    path = Path(str(PARAMETERS).format(corner=corner))
+    path = Path(str(BENCH_RUN).format(corner=corner)) / "model_params.json"
     if not path.is_file():
         raise model.ModelError(f"{path}: no model parameters; run the model bench at {corner} first")
     params = json.loads(path.read_text())
@@ -59,10 +62,7 @@ def eye_run(folder, params, osdi, bits, cdep_ff, step_ps):
 
 def ac_run(folder, params, osdi, cdep_ff):
     folder.mkdir(parents=True, exist_ok=True)
-    model.run_deck("sweep_ac", folder, {"OSDI": osdi, "CDEP": f"{cdep_ff}f",
-                                        "MODEL": model.model_card(params)})
-    freq, data = spicedata.read(folder / "sweep_ac.txt", "frequency", ("zt",))
-    return measure.ac_figures(freq, data["zt"])
+    return model.model_ac(folder, params, osdi, cdep_ff * 1e-15)
 
 
 def prbs15_case(corner, osdi):
@@ -82,6 +82,23 @@ def sweep_case(corner, cdep_ff, osdi):
     return {"corner": corner, "cpd_ff": cdep_ff, "zt_dbohm": ac["zt_dbohm"], "bw_ghz": ac["bw_ghz"],
             "peak_db": ac["peak_db"], "open_pct": eye["open_pct"],
             "jitter_pp_ps": eye.get("jitter_pp_ps", float("nan")), "bit_errors": eye["bit_errors"]}
+
+
+def ends_case(corner, cdep_ff, osdi):
+    """The model against the extracted lane at one end of the sweep, with the bench's own netlists."""
+    params = load_parameters(corner)
+    bench = Path(str(BENCH_RUN).format(corner=corner))
+    folder = (OUT / corner / f"lane_{cdep_ff}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (SPICE_INIT / ".spiceinit").is_file():
+        raise model.ModelError(f"{SPICE_INIT}/.spiceinit is missing; run the model bench first")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(SPICE_INIT.resolve()), PDK="ihp-sg13g2")
+    lane = model.lane_ac(folder, bench.resolve() / "header.spice", bench.resolve() / "cells.spice",
+                         cdep_ff * 1e-15, environment)
+    own = ac_run(folder, params, osdi, cdep_ff)
+    return {"corner": corner, "cpd_ff": cdep_ff, "lane_bw_ghz": lane["bw_ghz"], "bw_ghz": own["bw_ghz"],
+            "bw_error_pct": model.agreement_pct(own["bw_ghz"], lane["bw_ghz"]),
+            "lane_peak_db": lane["peak_db"], "peak_db": own["peak_db"]}
 
 
 # Report
@@ -107,7 +124,7 @@ def sweep_misses(row):
     ])
 
 
-def report(prbs15_rows, sweep_rows):
+def report(prbs15_rows, sweep_rows, ends_rows):
     lines = [
         "# Long runs on the behavioural model",
         "",
@@ -120,7 +137,7 @@ def report(prbs15_rows, sweep_rows):
         "given. A miss is judged against the specification's rows for the lane and listed in the "
         "last column.",
         "",
-        f"## PRBS15 eye at 10 Gb/s",
+        "## PRBS15 eye at 10 Gb/s",
         "",
         f"One PRBS15 period ({PRBS15_BITS} bits, 0.45 and 0.55 mA, 30 ps edges) and "
         f"{prbs.EXTRA_BITS} more bits from the 0.5 mA operating point, {PHOTODIODE_FF} fF of "
@@ -140,6 +157,23 @@ def report(prbs15_rows, sweep_rows):
         lines.append(f"| {row['corner']} | {row['open_pct']:.1f} | {jitter} | {row['bit_errors']} | "
                      f"{row['swing_mv']:.1f} | {row['prbs7_open_pct']:.1f} | {row['prbs7_jitter_pp_ps']:.1f} | "
                      f"{row['prbs7_swing_mv']:.1f} | {misses} |")
+    lines += [
+        "",
+        "## Model against transistors at the ends of the sweep",
+        "",
+        "The lane's ac on transistors (cgff_core and pa_stage1 extracted, with the netlists of the model "
+        "bench's run at the corner) against the model's, at both ends of the photodiode sweep. The model's "
+        "parameters come from blocks simulated with 220 fF, so these rows show how far the sweep can be "
+        "trusted. The agreement row of the model bench holds the 10 % at 220 fF. Where the model's "
+        "peaking departs from the lane's here, the sweep's peaking column below carries that error.",
+        "",
+        "| Corner | Photodiode (fF) | Lane bandwidth (GHz) | Model bandwidth (GHz) | Error (%) | "
+        "Lane peaking (dB) | Model peaking (dB) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in ends_rows:
+        lines.append(f"| {row['corner']} | {row['cpd_ff']} | {row['lane_bw_ghz']:.2f} | {row['bw_ghz']:.2f} | "
+                     f"{row['bw_error_pct']:.1f} | {row['lane_peak_db']:.2f} | {row['peak_db']:.2f} |")
     lines += [
         "",
         "## Photodiode capacitance",
@@ -180,8 +214,11 @@ def main(argv=None):
             prbs15 = [pool.submit(prbs15_case, corner, osdi) for corner in CORNERS]
             sweep = [pool.submit(sweep_case, corner, cdep, osdi)
                      for corner in CORNERS for cdep in PHOTODIODE_SWEEP_FF]
+            ends = [pool.submit(ends_case, corner, cdep, osdi)
+                    for corner in CORNERS for cdep in (PHOTODIODE_SWEEP_FF[0], PHOTODIODE_SWEEP_FF[-1])]
             prbs15_rows = [job.result() for job in prbs15]
             sweep_rows = [job.result() for job in sweep]
+            ends_rows = [job.result() for job in ends]
     except measure.MeasureError as error:
         print(f"apptia.model_runs: {error}", file=sys.stderr)
         return 1
@@ -189,7 +226,7 @@ def main(argv=None):
     write_csv(OUT / "pd_sweep.csv", sweep_rows,
               ["corner", "cpd_ff", "zt_dbohm", "bw_ghz", "peak_db", "open_pct", "jitter_pp_ps"])
     write_csv(OUT / "prbs15.csv", prbs15_rows, ["corner", "open_pct", "jitter_pp_ps", "bit_errors", "swing_mv"])
-    REPORT.write_text(report(prbs15_rows, sweep_rows))
+    REPORT.write_text(report(prbs15_rows, sweep_rows, ends_rows))
     print(REPORT.read_text())
     return 0
 

@@ -1,7 +1,6 @@
 model lane: the lane's own transimpedance on transistors, 0.5 mA, loop closed
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/benches/photodiode.sp
 .include @ROOT@/benches/lane_load.sp
 .include @ROOT@/cells/apptia_open.sp
 .include @ROOT@/cells/apptia.sp
@@ -10,7 +9,8 @@ vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 ven dcl_en 0 {vdd}
 ipd 0 in dc 0.5m ac 1
-xpd in 0 photodiode
+cdep in 0 @CDEP@
+cpad in 0 100f
 xdut in outp outn dcl_en vdd 0 apptia
 xload outp outn vdd_load 0 lane_load
 

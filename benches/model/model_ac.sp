@@ -1,11 +1,11 @@
-model ac: the behavioural lane with the photodiode, 0.5 mA
+model ac: the behavioural lane with a photodiode, 0.5 mA
 .control
 pre_osdi @OSDI@
 .endc
-.include @ROOT@/benches/photodiode.sp
 
 ipd 0 in dc 0.5m ac 1
-xpd in 0 photodiode
+cdep in 0 @CDEP@
+cpad in 0 100f
 nlane in outp outn apptia_lane
 @MODEL@
 

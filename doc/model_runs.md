@@ -17,6 +17,21 @@ The PRBS7 columns are the model's own run of the lane's eye bench pattern, for c
 | ss_hot | 59.7 | 15.8 | 0 | 85.9 | 60.5 | 14.9 | 86.1 | opening under 60 % |
 | ff_cold | 89.2 | 8.0 | 0 | 124.7 | 92.2 | 5.9 | 124.3 | none |
 
+## Model against transistors at the ends of the sweep
+
+The lane's ac on transistors (cgff_core and pa_stage1 extracted, with the netlists of the model bench's run at the corner) against the model's, at both ends of the photodiode sweep. The model's parameters come from blocks simulated with 220 fF, so these rows show how far the sweep can be trusted. The agreement row of the model bench holds the 10 % at 220 fF.
+
+| Corner | Photodiode (fF) | Lane bandwidth (GHz) | Model bandwidth (GHz) | Error (%) | Lane peaking (dB) | Model peaking (dB) |
+|---|---|---|---|---|---|---|
+| tt | 200 | 5.76 | 5.88 | 1.9 | 0.85 | 1.04 |
+| tt | 500 | 5.44 | 5.48 | 0.8 | 1.18 | 1.59 |
+| ss_cold | 200 | 4.76 | 4.78 | 0.6 | 0.68 | 0.63 |
+| ss_cold | 500 | 4.49 | 4.49 | 0.2 | 0.96 | 0.99 |
+| ss_hot | 200 | 4.43 | 4.34 | 2.0 | 0.54 | 0.29 |
+| ss_hot | 500 | 4.11 | 4.06 | 1.3 | 0.59 | 0.42 |
+| ff_cold | 200 | 7.03 | 7.29 | 3.7 | 1.32 | 1.41 |
+| ff_cold | 500 | 6.71 | 6.76 | 0.6 | 1.36 | 2.21 |
+
 ## Photodiode capacitance
 
 Depletion capacitance from 200 to 500 fF in 50 fF steps, with the 100 fF pad. Transimpedance, bandwidth and peaking come from an ac run at 0.5 mA, opening and jitter from the PRBS7 eye of the lane's eye bench (two periods from the operating point).
