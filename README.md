@@ -51,7 +51,7 @@ The figures below come from `signoff run` on each configuration, at the four loc
 | Power (mW) | at most 9.5 | 8.58 | | | | met, tt only |
 | Offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | 5.4 | | | | met, tt only |
 | Offset, loop open, dark (mV, sigma) | no limit | 43.2 | | | | printed |
-| Model against transistors | at most 10 % | | | | | model not built yet |
+| Model bandwidth against the extracted lane | at most 10 % | 1.7 | 0.5 | 2.0 | 3.3 | met |
 
 The project's own rows:
 
@@ -67,6 +67,9 @@ The project's own rows:
 | Least headroom margin (mV) | at least 0 | 32 | 9.6 | 9.6 | 19.4 | met |
 | Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 6.88 | 5.63 | 5.16 | 8.63 | missed, open |
 | Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 6.79 | 5.87 | 5.73 | 7.84 | missed, open |
+| Model transimpedance at 100 MHz (dBOhm) | at least 57 | 60.7 | 59.5 | 58.4 | 62.2 | met |
+| Model peaking less the lane's (dB) | within 0.5 | 0.23 | -0.02 | -0.26 | 0.15 | met |
+| Model low cutoff against the lane's (%) | at most 20 | 1.8 | 1.8 | 1.9 | 1.6 | met |
 
 The least headroom margin is the lowest of the eleven headroom rows over both temperatures at each corner (so ss_cold and ss_hot, which differ only in temperature, share it): the OTA's mirror at 0 C at tt and at 1.08 V, and M2 at 85 C at ff_cold. The stage 2 tail keeps 10.4 mV at 1.08 V and 85 C.
 
@@ -74,9 +77,11 @@ The input noise is the output noise integrated from 1 kHz to 5 GHz, divided by t
 
 The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 6.46 GHz at tt, 5.35 GHz at ss_cold, 5.00 GHz at ss_hot and 7.81 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 10 to 12 %. Why the bandwidth row stays open is in `doc/attempts/bandwidth.md`, and the supply rejection's in `doc/attempts/supply_rejection.md`. Both drawn cells pass DRC and LVS. cgff_core takes 12,800 um2, most of it decoupling, and pa_stage1 930 um2.
 
-The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), and returning one of pa_stage1's cross capacitors to the wrong output in its layout script (`pa1_cross_cap_swapped`, LVS).
+The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), giving pa_stage2's tail half its fingers (`pa2_tail_halved`, caught by the model's own transimpedance row), and returning one of pa_stage1's cross capacitors to the wrong output in its layout script (`pa1_cross_cap_swapped`, LVS).
 
-Plots of the typical corner are in `doc/plots` (made by `make plots`): the transimpedance (`ac_tt.png`), the PRBS7 eye (`eye_tt.png`), the gm/ID tables the devices were sized from (`gmid_tt.png`) and the two layouts (`layout_cgff_core.png`, `layout_pa_stage1.png`). The crossings that the specification's ranges allow are in `doc/crossings.md`, misses included.
+The behavioural model (`model/apptia.va`) takes its parameters from block simulations at each corner in the `model` bench, and `doc/architecture.md` gives its equations. The long runs on it (a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF) are in `doc/model_runs.md`, misses included. The datasheet is `doc/datasheet.md`, with the sensitivity from the whole-band noise.
+
+Plots are in `doc/plots` (made by `make plots`): the transimpedance at the four corners (`transimpedance.png`), the PRBS7 eye at the worst corner (`eye_worst.png`), the input noise density (`noise.png`), bandwidth and opening against photodiode capacitance from the model (`pd_sweep.png`), power by block (`power.png`), the gm/ID tables the devices were sized from (`gmid_tt.png`) and the two layouts (`layout_cgff_core.png`, `layout_pa_stage1.png`). The crossings that the specification's ranges allow are in `doc/crossings.md`, misses included.
 
 ## Use
 
@@ -87,13 +92,13 @@ Two commands do all the set-up on a fresh machine, including a Python virtual en
 | `make` | draws the two cells and runs the typical channel (`ac` and `eye` at tt), then prints its table |
 | `make test` | what CI runs: gm/ID tables, the Python tests, the drawn cells, `signoff run` on every configuration in `signoff/`, then the open list |
 
-Other targets: `make layout` writes `build/gds/`, `make plots` remakes the plots in `doc/plots`, and `make crossings` runs the crossings into `doc/crossings.md` (outside CI, about five minutes).
+Other targets, all outside CI: `make layout` writes `build/gds/`, `make model-runs` runs the model bench at every corner and the long runs on the model into `doc/model_runs.md` (about six minutes), `make plots` remakes the plots in `doc/plots` (it runs the model runs and the lane's ac, noise and eye at every corner, about ten minutes), and `make crossings` runs the crossings into `doc/crossings.md` (about five minutes).
 
-The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF for the model, KLayout with the kit's PCells, Python 3, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/apptia.toml` | models | every locked row and the lane rows of the project, with cgff_core and pa_stage1 extracted (capacitance only) and the other blocks on their schematics with estimated wire loads |
+| `signoff/apptia.toml` | models | every locked row and the lane rows of the project, with cgff_core and pa_stage1 extracted (capacitance only) and the other blocks on their schematics with estimated wire loads, and the model against them |
 | `signoff/apptia_levels.toml` | models | operating point, headroom and booster gain, on the schematics, because the extracted netlists do not keep the device names these rows read and capacitance moves no DC level |
 | `signoff/cgff_core.toml` | analog | the drawn core: DRC, LVS, extraction and its own bandwidth row |
 | `signoff/pa_stage1.toml` | analog | the drawn first stage: DRC, LVS, extraction, its own bandwidth row and the planted layout fault |
@@ -104,9 +109,10 @@ The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$
 |---|---|
 | cells | one subcircuit a file: the leaves and the two parents (`apptia_open` with every loop cut brought out, `apptia` with them tied) |
 | layout | one KLayout script a drawn cell (cgff_core, pa_stage1) |
-| benches | ngspice decks, the photodiode model, the next-stage load, the PRBS7 stimulus (generated by `python3 -m apptia.prbs 0 in`) |
-| apptia | Python: gm/ID tables, measurements, PRBS7 stimulus, plots, the crossings report |
+| benches | ngspice decks, the photodiode model, the next-stage load, the PRBS7 stimulus (generated by `python3 -m apptia.prbs 0 in`), and under `benches/model` the model bench's block decks |
+| apptia | Python: gm/ID tables, measurements, PRBS stimulus, the model's parameters and long runs, plots, the crossings report |
+| model | the Verilog-A model of the lane |
 | signoff | the locked limits copy, the configurations, the pending list |
 | crossings | the configurations that add the crossing corners, outside CI |
 | tests | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
-| doc | architecture, design review, failure notes, attempts on open rows, crossings, plots |
+| doc | datasheet, architecture, design review, failure notes, attempts on open rows, crossings, model runs, plots |

@@ -56,19 +56,21 @@ With the core and pa_stage1 extracted the lane gives 4.7 GHz at ss_cold, 4.4 GHz
 
 ## Behavioural model
 
-The model (`model/apptia.va`, compiled with OpenVAF) is the lane's small-signal equations around the 0.5 mA operating point. The photocurrent meets the input admittance gm1 (1 - A2(s) A3(s)) + gm2 + s Cin, where A2 (in to x) is positive and A3 (x to vy) negative, each with one pole. M1 carries gm1 (vy - vin) out of vo, which is R1 with the vo node's capacitance Co. Each post-amplifier stage is a gain and a pole. The DC loop is a one-pole sense filter, the OTA's Gm into the capacitance on ctl, and the sink's gm back at the input. The photodiode and pad stay in the bench, outside the model's Cin.
+The model (`model/apptia.va`, compiled with OpenVAF) is the lane's small-signal equations around the 0.5 mA operating point. The photocurrent meets the input admittance (gm1 + s Cgs1)(1 - A2(s) A3(s)) + gm2 + s Cin, where A2 (in to x) is positive and A3 (x to vy) negative, each with one pole. M1's gate-source capacitance sits between `in` and vy, which swings 1 + |A2A3| times the input the other way, so it is lifted by the booster just as gm1 is, and its phase lag through A2 and A3 gives the input the damping that sets the peaking. M1 carries (gm1 + s C1)(vy - vin) into vo, where C1 is the capacitive part of its drain current. vo is R1 with its node's zero and pole pair, and each post-amplifier stage is a gain with a zero and a pole pair (the cross capacitors and the next stage's Miller input). The DC loop is a one-pole sense filter, the OTA's Gm into the capacitance on ctl, and the sink's gm back at the input. The photodiode and pad stay in the bench, outside the model's Cin.
 
 The `model` bench of `signoff/apptia.toml` takes every parameter from three block decks at the corner, with cgff_core and pa_stage1 as their extracted netlists.
 
 | Deck | Set-up | Parameters |
 |---|---|---|
-| core | the core with its replica, both post-amplifier stages and the DC loop as loads, the loop cut at the sink gate and the gate searched until outp - outn is zero; 1 A into the input, then 1 A into vo alone | A2, A3 and their poles from v(x)/v(in) and v(vy)/v(x); R1 and Co from the vo impedance; gm1 from M1's current over vy - in; gm2 as the rest of the input conductance; Cin as the rest of the input susceptance |
-| pa | stage 1 driven at the core's vo and ref levels, stage 2, the next-stage load and the DC loop's sense inputs | each stage's gain and pole |
-| dcloop | the sensed outputs at the lane's common mode, ctl and the sink gate held at the searched level, the sink drain at the input level | OTA Gm and the sense pole, the capacitance on ctl, the sink's gm |
+| core | the core with its replica, both post-amplifier stages and the DC loop as loads, the loop cut at the sink gate and the gate searched until outp - outn is zero; 1 A into the input, then 1 A into vo alone | A2, A3 and their poles from v(x)/v(in) and v(vy)/v(x); R1, its zero and pole pair from the vo impedance; gm1 and C1 from M1's current over vy - in; gm2 as the rest of the input conductance; Cgs1 and Cin from the rest of the input admittance |
+| pa | stage 1 driven at the core's vo level against the replica's own ref, stage 2, the next-stage load and the DC loop's sense inputs | each stage's gain, zero and pole pair |
+| dcloop | the sensed outputs at the lane's common mode, ctl and the sink gate held at the searched level, the sink drain at the input level | OTA Gm and the sense pole, the conductance and capacitance on ctl, the sink's gm |
 
-Poles and Cin are fitted over 1 to 6 GHz, the band that sets the lane's bandwidth. gm2 also carries the output conductance of M4 and the sink, a few percent of it. The bench then runs the lane's own ac on transistors and the model's ac, and prints both bandwidths and their difference over the lane's (`bw_error_pct`, at most 10 %).
+Every fit is a linear least-squares fit over 1 to 6 GHz, the band that sets the lane's bandwidth. gm2 also carries the output conductance of M4 and the sink, a few percent of it. The replica drives pa_stage1's other input in the pa deck because ref is no AC ground at GHz (its filter capacitor returns to strk), and with an ideal source there the two decks together fell 6 % short of the lane's bandwidth.
 
-The model carries what is too long for transistors: the PRBS15 eye and the photodiode sweep of `make model-runs`, in `doc/model_runs.md`. Its bandwidth tracks the lane within 5 % at every corner, but it shows more peaking at ff_cold (1.7 dB against 1.3 dB on transistors), because the single poles of A2 and A3 leave out the feedforward through Cgd3 that flattens the booster's phase.
+The bench then runs the lane's own ac on transistors and the model's ac, and prints both. Four rows hold the agreement at every corner: the bandwidth error (|model - lane| over the lane's, at most 10 %, the specification's row), the model's own transimpedance (at least 57 dBOhm, the row that catches the planted fault `pa2_tail_halved`), the peaking difference (within 0.5 dB) and the low cutoff error (at most 20 %). With `signoff sim signoff/apptia.toml model` the errors are 1.7, 0.5, 2.0 and 3.3 % in bandwidth (tt, ss_cold, ss_hot, ff_cold), within 0.26 dB in peaking and 2 % in low cutoff.
+
+The model carries what is too long for transistors: the PRBS15 eye and the photodiode sweep of `make model-runs`, in `doc/model_runs.md`. The same report runs the extracted lane at both ends of the sweep. Its bandwidth still agrees within 4 %, but at 500 fF the model's peaking runs up to 0.85 dB over the lane's (ff_cold), so the sweep's peaking is pessimistic at large capacitance.
 
 ## Four-lane array
 
