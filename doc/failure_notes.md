@@ -161,3 +161,19 @@ With the start-up device removed, the held run at ss_cold never started, and the
 ## Post-amplifier bench out of step with the lane
 
 `pa_stage` stood in for the core with a level that grew with absolute temperature, a 300 Ohm R1, a 20 kOhm and 1.6 pF replica filter and 0.5 pF sense capacitors, none of which the lane has any more. It now takes a flat 0.24 V drop, R1 of 325 Ohm, the replica's 8 kOhm and 3.9 pF and the sense filter's 0.18 pF. The post-amplifier gain at ss_hot moved from 8.8 to 9.0 dB (`signoff sim signoff/apptia_levels.toml pa_stage`).
+
+## Model with one pole a block
+
+The first model had one pole for A2, A3, the vo node and each stage, and Cin as the rest of the input's susceptance. Its bandwidth met the lane's within 2.5 % at every corner (`signoff sim signoff/apptia.toml model`), but its PRBS7 eye, worked out from its ac by convolution, opened 79 % at tt and 75 % at ff_cold, against 91 % and 98 % for the lane's own ac worked out the same way. The lane lifts 0.5 to 0.8 dB between 2 and 4 GHz, which no single pole gives, and M1's gate-source capacitance, lifted by the booster, damps the input more than a fixed Cin does, so the model peaked 2.1 dB at ff_cold against 1.3 dB. The model now carries Cgs1 times (1 - A2A3) at the input, a capacitive part C1 of M1's drain current, and a zero and pole pair for the vo node and each stage. Its own PRBS7 eye opens 91 % at tt and 92 % at ff_cold (`make model-runs`).
+
+## Post-amplifier deck with an ideal reference
+
+The pa deck first held pa_stage1's ref input with a voltage source. ref is no AC ground at GHz, since its filter capacitor returns to strk, which hangs from vdd and vss through a few hundred ohms, and ref carries part of the stage's signal. The core and pa decks together gave 5.43 GHz at tt against the lane's 5.77 GHz. The replica now drives ref in the pa deck, and the two decks' product meets the lane's transimpedance within 0.4 % up to 8 GHz.
+
+## Compiled model wrong around its DC loop
+
+Two forms of the Verilog-A model compiled without a message and gave a wrong ac response: one with vo, o1 and o2 as internal nodes (16 nodes in all), where the sense filter's ddt() acted as if it read outp, and one with the coefficient t2 * t2 / t1 written inside a ddt() contribution, where the vo section lost most of its s^2 term. The errors were a few percent near the passband, enough to pass a bandwidth check. We did not find the cause inside OpenVAF or ngspice. The model keeps vo, o1 and o2 as variables and works every ddt() coefficient out first, and a test compares its ac with the equations from 1 kHz to 40 GHz within 0.1 %, so a form that miscompiles fails CI.
+
+## Transistor runs outside signoff without the kit's models
+
+The long-run script's first ac of the extracted lane ran ngspice with no start-up file, so the PSP and r3_cmc models were never loaded and the deck failed on every device line. The script now points ngspice at the start-up file that signoff wrote for the model bench's run.
