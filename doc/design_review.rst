@@ -55,8 +55,8 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
    * - DR9
      - Writing the model's input as gm1(1 + A2A3) puts the input pole in the right half-plane.
      - medium
-     - The model will use gm1(1 - A2(s)A3(s)) + gm2 + sC with signed complex gains.
-     - Not built yet: the model and its test at A3 = 0 are on the pending list.
+     - The model uses (gm1 + s Cgs1)(1 - A2(s)A3(s)) + gm2 + s Cin with signed gains, A2 positive and A3 negative, each with its own pole.
+     - ``tests/test_model.py``: at A3 = 0 the input is 1/(gm1 + gm2), in the equations and in the compiled model. ``model`` row ``model_agreement``: 1.7 % at tt, 3.3 % at ff_cold.
    * - DR10
      - The replica holds a full M1-M3 loop that no bench probed.
      - medium
