@@ -6,6 +6,7 @@ REFERENCE_HZ = 100e6
 HALF_POWER_DB = 10.0 * np.log10(2.0)
 NOISE_BAND_HZ = (1e3, 5e9)
 SUPPLY_BAND_HZ = (1e6, 10e9)
+COUPLING_BAND_HZ = (1e6, 10e9)
 WHOLE_BAND_MIN_HZ = 20e9
 PHASE_STEPS_PER_BIT = 64
 
@@ -224,6 +225,31 @@ def supply_figures(freq, vd):
     index = int(np.argmax(magnitude))
     return {"psrr_max_vv": float(magnitude[index]), "psrr_f_max_ghz": float(freq[inside][index] / 1e9)}
 
+
+
+# Crosstalk
+
+def coupling_figures(freq, coupling, own_freq, own_zt):
+    """coupling_dbohm and coupling_ghz, the largest |coupling| in ohms over the coupling band
+    and its frequency, and coupling_db, that peak over the victim's own |zt| at 100 MHz."""
+    freq, traces = _sweep(freq, {"coupling": _complex_array(coupling, "coupling")})
+    low, high = COUPLING_BAND_HZ
+    _check_inside(freq, low, "the coupling band start")
+    _check_inside(freq, high, "the coupling band end")
+    inside = (freq >= low * (1 - END_TOLERANCE)) & (freq <= high * (1 + END_TOLERANCE))
+    magnitude = np.abs(traces["coupling"][inside])
+    index = int(np.argmax(magnitude))
+    if magnitude[index] == 0:
+        raise MeasureError("the coupling is zero over the whole band, so no aggressor was driven")
+    peak_db = float(20 * np.log10(magnitude[index]))
+
+    own_freq, own = _sweep(own_freq, {"zt": _complex_array(own_zt, "zt")})
+    _, reference_db = _db_at_reference(own_freq, own["zt"])
+    return {
+        "coupling_dbohm": peak_db,
+        "coupling_ghz": float(freq[inside][index] / 1e9),
+        "coupling_db": peak_db - reference_db,
+    }
 
 # Loop stability
 

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from apptia import measure, prbs, spicedata
+from apptia import aggressors, measure, prbs, spicedata
 
 PROBE = ("vx1", "ip1", "vx2", "ip2")
 
@@ -72,6 +72,21 @@ def psrr(folder):
     return measure.supply_figures(freq, data["vd"])
 
 
+def crosstalk_ac(folder):
+    own_freq, own = spicedata.read(folder / "own.txt", "frequency", ["zt"])
+    figures, worst = {}, None
+    for lane in sorted(aggressors.LANES):
+        freq, data = spicedata.read(folder / f"coupling_lane{lane}.txt", "frequency", ["zt"])
+        coupling = measure.coupling_figures(freq, data["zt"], own_freq, own["zt"])
+        figures.update({name.replace("coupling", f"coupling_lane{lane}"): value
+                        for name, value in coupling.items()})
+        if worst is None or coupling["coupling_dbohm"] > worst["coupling_dbohm"]:
+            worst = coupling
+    figures.update(worst)
+    figures["zt_dbohm"] = worst["coupling_dbohm"] - worst["coupling_db"]
+    return figures
+
+
 # The supply ramp ends at 1 us and the held bias is let go at 0. The final current is read
 # just before the photocurrent pulse at 100 us.
 STARTUP_RUNS = {"startup_ramp.txt": 1e-6, "startup_held.txt": 0.0}
@@ -99,7 +114,7 @@ def startup(folder):
 
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "dcloop": dcloop, "eye": eye, "startup": startup,
-           "psrr": psrr}
+           "psrr": psrr, "crosstalk_ac": crosstalk_ac}
 
 
 def main(argv=None):
