@@ -72,7 +72,28 @@ def psrr(folder):
     return measure.supply_figures(freq, data["vd"])
 
 
+# ngspice prints this when every Newton method for the operating point failed. Its transient
+# fallback runs too short for the DC loops of four lanes, so what follows starts from no real
+# operating point and must not be judged.
+TRANSIENT_OP_NOTE = "Transient op started"
+
+
+def _check_operating_point(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no such file, so the operating point cannot be checked")
+    if TRANSIENT_OP_NOTE in log.read_text(errors="replace"):
+        raise measure.MeasureError("the operating point fell back to ngspice's transient op, "
+                                   "so the run starts from unsettled DC loops")
+
+
+def crosstalk_eye(folder):
+    _check_operating_point(folder)
+    return eye(folder)
+
+
 def crosstalk_ac(folder):
+    _check_operating_point(folder)
     own_freq, own = spicedata.read(folder / "own.txt", "frequency", ["zt"])
     figures, worst = {}, None
     for lane in sorted(aggressors.LANES):
@@ -114,7 +135,8 @@ def startup(folder):
 
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "dcloop": dcloop, "eye": eye, "startup": startup,
-           "psrr": psrr, "crosstalk_ac": crosstalk_ac}
+           "psrr": psrr, "crosstalk_eye": crosstalk_eye,
+           "crosstalk_ac": crosstalk_ac}
 
 
 def main(argv=None):

@@ -36,7 +36,11 @@ xload1 outp1 outn1 vdd_load 0 lane_load
 xload2 outp2 outn2 vdd_load 0 lane_load
 xload3 outp3 outn3 vdd_load 0 lane_load
 
-.options method=gear reltol=1e-4
+.options method=gear
+
+* reltol stays at its default here. At 1e-4 the operating point of four lanes does not
+* converge, and ngspice's transient fallback leaves the DC loops unsettled (inputs near
+* 0.7 V at ss_cold). The lane's own eye gives the same figures at both settings.
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from apptia import aggressors, measure
+from apptia import aggressors, measure, prbs
 from apptia.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,15 +92,23 @@ def write_wrdata(path, vector):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, peaks):
+# Tails of ngspice logs: an operating point found by source stepping, and one that fell back
+# to the transient op.
+CONVERGED_LOG = "Note: Starting source stepping\nNote: Source stepping completed\n"
+FALLBACK_LOG = ("Note: Starting source stepping\nWarning: source stepping failed\n"
+                "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def write_run(folder, peaks, log=CONVERGED_LOG):
+    (folder / "run.log").write_text(log)
     write_wrdata(folder / "own.txt", flat(FREQ))
     for lane, (ohms, f_centre) in peaks.items():
         write_wrdata(folder / f"coupling_lane{lane}.txt", ohms * band_pass(FREQ, f_centre, 5))
 
 
-def post(folder):
+def post(folder, bench="crosstalk_ac"):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "apptia.post", "crosstalk_ac"], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "apptia.post", bench], cwd=ROOT,
                             env=env, capture_output=True, text=True)
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     return result, {name: float(value) for name, value in printed.items()}
@@ -130,3 +138,52 @@ def test_missing_aggressor_run_fails(tmp_path):
     assert result.returncode != 0
     assert not printed
     assert "coupling_lane1.txt: no such file" in result.stderr
+
+
+def test_ac_from_a_transient_op_fails(tmp_path):
+    write_run(tmp_path, {0: (10, 1e9), 1: (20, 2e9), 3: (30, 3e9)}, log=FALLBACK_LOG)
+    result, printed = post(tmp_path)
+    assert result.returncode != 0
+    assert not printed
+    assert "transient op" in result.stderr
+
+
+def write_eye_run(folder, log=CONVERGED_LOG):
+    """An eye delayed 1.2 bits with 30 ps edges and 100 mV of swing."""
+    bits = prbs.prbs7(prbs.PATTERN_BITS + prbs.EXTRA_BITS)
+    times, values = [0.0], [0.05 if bits[0] else -0.05]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            centre = (k + 1.2) * prbs.BIT_TIME
+            times += [centre - 15e-12, centre + 15e-12]
+            values += [values[-1], 0.05 if bits[k] else -0.05]
+    times.append(len(bits) * prbs.BIT_TIME)
+    values.append(values[-1])
+    lines = [" time            vd              "]
+    lines += [f" {t: .8e}  {v: .8e} " for t, v in zip(times, values)]
+    (folder / "eye.txt").write_text("\n".join(lines) + "\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+def test_eye_prints_the_lane_figures(tmp_path):
+    write_eye_run(tmp_path)
+    result, printed = post(tmp_path, "crosstalk_eye")
+    assert result.returncode == 0, result.stderr
+    assert list(printed) == ["bit_errors", "open_pct", "swing_mv", "delay_ui", "jitter_pp_ps"]
+    assert printed["bit_errors"] == 0
+    assert printed["open_pct"] == pytest.approx(100, abs=0.1)
+    assert printed["swing_mv"] == pytest.approx(100, abs=0.01)
+    assert printed["jitter_pp_ps"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("log, message", [
+    (FALLBACK_LOG, "transient op"),
+    (None, "run.log: no such file"),
+])
+def test_eye_without_a_real_operating_point_fails(tmp_path, log, message):
+    write_eye_run(tmp_path, log)
+    result, printed = post(tmp_path, "crosstalk_eye")
+    assert result.returncode != 0
+    assert not printed
+    assert message in result.stderr
