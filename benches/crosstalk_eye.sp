@@ -2,33 +2,34 @@ apptia four-lane crosstalk eye: lane 2 on PRBS7 beside three aggressor lanes
 .include photodiode_chip.sp
 .include lane_load.sp
 .include quad_supply.sp
-.include prbs7.inc
+.include prbs7_quad.inc
 .include aggressor_lane0.inc
 .include aggressor_lane1.inc
 .include aggressor_lane3.inc
 .include ../cells/apptia_open.sp
 .include ../cells/apptia.sp
+.include ../cells/pd_bias.sp
 .include ../cells/apptia_quad.sp
 
-* Lane 2, the inner lane farther from the pads, is the victim. Its input is node in, so
-* the lane's own PRBS7 include drives it unchanged.
+* Lane 2, the inner lane farther from the pads, is the victim, on the lane's PRBS7 pattern
+* drawn from its cathode (prbs7_quad.inc).
 
 * board supplies
 vsupply vdd_pin 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 xsupply vdd_pin 0 vdd0 vdd1 vdd2 vdd3 vss0 vss1 vss2 vss3 quad_supply
 
-* photodiodes, cathodes on the board
-xpd0 in0 0 vss0 photodiode_chip
-xpd1 in1 0 vss1 photodiode_chip
-xpd2 in 0 vss2 photodiode_chip
-xpd3 in3 0 vss3 photodiode_chip
+* photodiodes, cathodes on their lanes' pd_bias
+xpd0 in0 pdk0 vss0 photodiode_chip
+xpd1 in1 pdk1 vss1 photodiode_chip
+xpd2 in pdk2 vss2 photodiode_chip
+xpd3 in3 pdk3 vss3 photodiode_chip
 
 * array, with each lane's loop enable tied to its own supply tap
-xdut in0 outp0 outn0 vdd0 vdd0 vss0
-+ in1 outp1 outn1 vdd1 vdd1 vss1
-+ in outp2 outn2 vdd2 vdd2 vss2
-+ in3 outp3 outn3 vdd3 vdd3 vss3 apptia_quad
+xdut in0 pdk0 outp0 outn0 vdd0 vdd0 vss0
++ in1 pdk1 outp1 outn1 vdd1 vdd1 vss1
++ in pdk2 outp2 outn2 vdd2 vdd2 vss2
++ in3 pdk3 outp3 outn3 vdd3 vdd3 vss3 apptia_quad
 
 * next stages
 xload0 outp0 outn0 vdd_load 0 lane_load

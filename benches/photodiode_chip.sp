@@ -1,6 +1,6 @@
-* photodiode bench model with its pad capacitance on the lane's own ground
-* The depletion capacitance returns to the photodiode's cathode on the board, and the
-* 100 fF of bond pad to the chip's substrate, so ground bounce reaches the input as it would.
+* photodiode bench model for the array: depletion capacitance to the cathode, pad to the lane's ground
+* The bench's photocurrent source runs from the same cathode, so the signal returns through
+* the lane's pd_bias as it would from a real photodiode.
 .subckt photodiode_chip anode cathode vss
 cdep anode cathode 220f
 cpad anode vss 100f
