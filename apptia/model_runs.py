@@ -40,11 +40,8 @@ def load_parameters(corner):
 
 
 def write_stimulus(path, bits):
-    pairs = [f"{t * 1e12:.0f}p {i * 1e3:g}m" for t, i in prbs.pwl_points(bits)]
-    lines = ["* photocurrent pattern for the model eye", "ipd 0 in PWL("]
-    lines += ["+ " + "  ".join(pairs[start:start + 5]) for start in range(0, len(pairs), 5)]
-    lines.append("+ )")
-    Path(path).write_text("\n".join(lines) + "\n")
+    Path(path).write_text(prbs.source_text(["photocurrent pattern for the model eye"], "ipd", "0", "in",
+                                           prbs.pwl_points(bits)))
 
 
 def eye_run(folder, params, osdi, bits, cdep_ff, step_ps):

@@ -7,18 +7,10 @@ import numpy as np
 import pytest
 
 from apptia import aggressors, prbs
+from waveforms import pwl
 
 ROOT = Path(__file__).resolve().parents[1]
 COUNT = prbs.PATTERN_BITS + prbs.EXTRA_BITS
-
-
-def pwl(text):
-    body = text[text.index("PWL(") + 4:text.rindex(")")]
-    tokens = body.replace("+", " ").split()
-    scale = {"p": 1e-12, "m": 1e-3}
-    values = [float(token[:-1]) * scale[token[-1]] if token[-1] in scale else float(token)
-              for token in tokens]
-    return np.array(values[0::2]), np.array(values[1::2])
 
 
 def signed(bits):

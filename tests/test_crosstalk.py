@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from apptia import aggressors, measure, prbs
+from apptia import aggressors, measure
 from apptia.measure import MeasureError
+from waveforms import eye_waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = np.logspace(6, 10, 201)
@@ -150,15 +151,7 @@ def test_ac_from_a_transient_op_fails(tmp_path):
 
 def write_eye_run(folder, log=CONVERGED_LOG):
     """An eye delayed 1.2 bits with 30 ps edges and 100 mV of swing."""
-    bits = prbs.prbs7(prbs.PATTERN_BITS + prbs.EXTRA_BITS)
-    times, values = [0.0], [0.05 if bits[0] else -0.05]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            centre = (k + 1.2) * prbs.BIT_TIME
-            times += [centre - 15e-12, centre + 15e-12]
-            values += [values[-1], 0.05 if bits[k] else -0.05]
-    times.append(len(bits) * prbs.BIT_TIME)
-    values.append(values[-1])
+    times, values = eye_waveform()
     lines = [" time            vd              "]
     lines += [f" {t: .8e}  {v: .8e} " for t, v in zip(times, values)]
     (folder / "eye.txt").write_text("\n".join(lines) + "\n")

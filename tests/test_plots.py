@@ -6,25 +6,12 @@ import pytest
 
 from apptia import plots, prbs
 from apptia.plots import PlotError
+from waveforms import write_wrdata
 
 matplotlib.use("Agg")
 
 CASES = Path(__file__).parent / "cases"
 POWER = {"core": 3.0, "replica": 0.8, "pa1": 1.7, "pa2": 2.1, "dcloop": 0.01, "bias": 0.3}
-
-
-def write_wrdata(path, scale_name, scale, vectors):
-    names, columns = [scale_name], [scale]
-    for name, values in vectors.items():
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def run(sim, config, bench, corner):

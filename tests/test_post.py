@@ -9,26 +9,12 @@ import numpy as np
 import pytest
 
 from apptia import measure, prbs
+from waveforms import eye_waveform, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 AC_FREQ = np.logspace(3, np.log10(40e9), 154)
-
-
-def write_wrdata(path, scale_name, scale, vectors):
-    """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    names, columns = [scale_name], [scale]
-    for name, values in vectors.items():
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def post(bench, folder):
@@ -63,21 +49,6 @@ def probe(freq, gain_dc, f_pole):
     d = 100 + (1 + gain) * 1000
     return {"vx1": 1000 / d, "ip1": -1 / d, "vx2": 1e5 / d, "ip2": (1 + gain) * 1000 / d}
 
-
-def eye_waveform(bits=None):
-    bits = bits or prbs.prbs7(prbs.PATTERN_BITS + prbs.EXTRA_BITS)
-    times, values = [0.0], [0.05 if bits[0] else -0.05]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            centre = (k + 1.2) * prbs.BIT_TIME
-            times += [centre - 15e-12, centre + 15e-12]
-            values += [values[-1], 0.05 if bits[k] else -0.05]
-    times.append(len(bits) * prbs.BIT_TIME)
-    values.append(values[-1])
-    return np.array(times), np.array(values)
-
-
-# Good runs
 
 def test_ac(tmp_path):
     write_wrdata(tmp_path / "ac.txt", "frequency", AC_FREQ, {"zt": transimpedance(AC_FREQ)})

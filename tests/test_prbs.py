@@ -1,12 +1,11 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from apptia import prbs
+from waveforms import pwl
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / prbs.INCLUDE
@@ -38,22 +37,11 @@ def test_sequence_properties():
     assert longest_run(bits, 0) == 6
 
 
-def pwl(text):
-    body = text[text.index("PWL(") + 4:text.rindex(")")]
-    tokens = body.replace("+", " ").split()
-    scale = {"p": 1e-12, "m": 1e-3}
-    values = [float(token[:-1]) * scale[token[-1]] if token[-1] in scale else float(token)
-              for token in tokens]
-    return np.array(values[0::2]), np.array(values[1::2])
-
-
-def test_committed_include_is_current(tmp_path):
-    text = COMMITTED.read_text()
+@pytest.mark.parametrize("path", ["benches/prbs7.inc", "benches/prbs7_quad.inc"])
+def test_committed_include_is_current(path):
+    text = (ROOT / path).read_text()
     node_from, node_to = re.search(r"^ipd (\S+) (\S+) PWL\(", text, re.MULTILINE).groups()
-    regenerated = tmp_path / "prbs7.inc"
-    subprocess.run([sys.executable, "-m", "apptia.prbs", node_from, node_to, "-o", str(regenerated)],
-                   cwd=ROOT, check=True)
-    assert regenerated.read_text() == text
+    assert prbs.include_text(node_from, node_to, path) == text
 
 
 def test_include_header():

@@ -74,8 +74,8 @@ The model carries what is too long for transistors: the PRBS15 eye and the photo
 
 ## Four-lane array
 
-`cells/apptia_quad.sp` places four lanes side by side at the link's channel pitch. Each lane keeps its own bias generator, so a fault or a supply step in one lane's bias reaches no other. Each lane's vdd and vss come out as their own pins, and the supply network that a user would have (rail resistance between neighbouring taps, bond-wire inductance to the pads, pad decoupling) is a bench subcircuit. The inner lanes are the worst placed, so the victim is an inner lane.
+`cells/apptia_quad.sp` places four lanes side by side at a 250 um pitch, the pitch of a photodiode array on a fibre ribbon. Each lane keeps its own bias generator, so no bias node is shared, and brings its own vdd and vss taps out. The supply network a user would have (one vdd and one vss pad beside lane 0, 1 nH bond wires, 51 pF of pad decoupling, TopMetal2 rails of 0.14 ohm a lane pitch) is a bench subcircuit, `benches/quad_supply.sp`. The inner lane farther from the pads, lane 2, is the victim.
 
-The crosstalk benches run in `signoff/apptia_quad.toml`, with every cell as its schematic, because four extracted lanes in a transient take too long for CI. The victim's PRBS7 eye (0.5 mA average, 100 uA peak-to-peak) is judged with the three other lanes running uncorrelated patterns at 1 mA average and 400 uA peak-to-peak, and its rows mirror the specification's eye rows at every corner. The ac bench prints the coupling from one aggressor's input to the victim's differential output.
+Each lane also gets `pd_bias`, which feeds its photodiode's cathode from the lane's vdd through 100 ohm and decouples it to the lane's own vss with 25 pF. The photocurrent's signal then returns to the lane it left, on chip. With the cathodes on a bias on the board instead, every aggressor's 400 uA pp returned through the one ground bond wire, the chip's ground moved 46 to 68 mV pp against the board, and that bounce reached the victim's input through its 220 fF: the victim's eye closed at every corner and the coupling from an aggressor's input to the victim's output came within 4 dB of the victim's own transimpedance at tt. With `pd_bias` the coupling is 66 dB below it.
 
-The coupling paths we expect are the shared ground, which carries every aggressor's photocurrent back from its sink and M4, and the shared supply, whose current moves little because every branch of the lane is biased by a mirror. The core's input is referred to ground, so ground bounce at the victim's M4 and sink reaches its input as a current through their output conductance and through the 320 fF photodiode when the photodiode's cathode is returned elsewhere.
+The crosstalk benches run in `signoff/apptia_quad.toml` with cgff_core and pa_stage1 extracted in every lane, as in `signoff/apptia.toml`, because the schematic lane opens 80 % at ss_hot against 62 % drawn and would hide a real miss. The victim's PRBS7 eye (0.5 mA average, 100 uA peak-to-peak) is judged while lanes 0, 1 and 3 run PRBS9, PRBS11 and PRBS10 from fixed seeds at 1 mA average and 400 uA peak-to-peak, and its rows mirror the specification's eye rows at every corner. The ac bench prints the coupling from each aggressor's input to the victim's differential output. An eye run of the four extracted lanes takes about 16 minutes a corner.
