@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 SIGNOFF := PATH=$(abspath $(VENV))/bin:$$PATH signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gmid typical test pytest signoff pending plots crossings model-runs layout layout-plot clean
+.PHONY: all setup gmid typical test pytest signoff pending plots crossings model-runs quad-drawn layout layout-plot clean
 
 all: typical
 
@@ -62,6 +62,12 @@ crossings: setup layout
 model-runs: setup layout
 	$(SIGNOFF) sim signoff/apptia.toml model -j 4
 	$(PY) -m apptia.model_runs -j 4
+
+# the four-lane crosstalk benches with cgff_core and pa_stage1 extracted, outside CI
+# (over ten minutes a corner), recorded in doc/quad.md
+quad-drawn: setup layout
+	$(SIGNOFF) sim quad/apptia_quad_drawn.toml crosstalk_ac -j 4
+	$(SIGNOFF) sim quad/apptia_quad_drawn.toml crosstalk_eye -j 2
 
 pytest: setup
 	$(PY) -m pytest -q tests

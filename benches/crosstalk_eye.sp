@@ -37,7 +37,7 @@ xload1 outp1 outn1 vdd_load 0 lane_load
 xload2 outp2 outn2 vdd_load 0 lane_load
 xload3 outp3 outn3 vdd_load 0 lane_load
 
-.options method=gear
+.options method=gear klu
 
 * reltol stays at its default here. At 1e-4 the operating point of four lanes does not
 * converge, and ngspice's transient fallback leaves the DC loops unsettled (inputs near

@@ -182,4 +182,24 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - medium
      - The OTA's Gm is extracted with its sign against outp - outn and refused when it would not cancel. A row holds the model's low cutoff to the lane's. go_ota is extracted from ctl's admittance.
      - ``model`` row ``model_low_cutoff`` (at most 20 %): 1.9 % at ss_hot. ``tests/test_model.py``: an OTA of the wrong sign fails the extraction.
+   * - DR35
+     - The array left each photodiode's cathode on the board, so every aggressor's signal current returned through the shared ground bond wire. A common cathode through 1 nH rings near 5 GHz and reaches the victim through its 220 fF.
+     - high
+     - ``pd_bias`` beside each lane feeds its cathode from the lane's vdd through 100 ohm and decouples it to the lane's own vss with 25 pF, so the return stays on chip. The datasheet asks for each cathode on its own lane's ``pdk``.
+     - ``crosstalk_ac`` in ``signoff/apptia_quad.toml``: coupling 59 to 65 dB under the victim's transimpedance at every corner, against 4 dB under (tt) with the cathodes on the board. ``crosstalk_eye``: 0 bit errors, 78.6 % at ss_hot.
+   * - DR36
+     - The return paths were stated backwards (most of the signal current flows from vdd through R1 and M1), and no on-die decoupling was given, so the bounce on four lanes sharing one pad pair was unbounded.
+     - medium
+     - The bench's supply network gives its values (51 pF of pad decoupling, 1 nH and 0.1 ohm wires, 0.14 ohm rail segments), the plan's text is corrected, and the bench prints the victim's supply and ground bounce.
+     - ``crosstalk_eye``: the victim's supply moves 1.8 mV pp at most and its ground 22 mV pp against the board (ff_cold).
+   * - DR37
+     - Three uncorrelated aggressors over two PRBS7 periods hit their worst alignment only by chance.
+     - medium
+     - None in the benches. With the cathodes decoupled on chip, the largest coupling from any aggressor is -1.4 dBOhm (ss_hot, schematic), so three aggressors of 400 uA pp in the worst alignment move the victim's output by at most 3 x 0.4 mA x 0.85 ohm = 1.0 mV, about 1 % of its 82 mV swing.
+     - ``crosstalk_ac`` at every corner, and the bound worked from it here.
+   * - DR38
+     - An array judged on schematics passes a lane whose drawn eye is 18 points lower (80 % against 62 % at ss_hot).
+     - medium
+     - ``quad/apptia_quad_drawn.toml`` runs the same benches with cgff_core and pa_stage1 extracted in every lane and load, outside CI, because a corner takes 11 minutes alone and over 30 with four corners at once.
+     - ``make quad-drawn``, recorded in ``doc/quad.md``: 60.4 % and 0 bit errors at ss_hot.
 

@@ -79,6 +79,8 @@ The lane's bandwidth on the schematics, with no wire loads on the two drawn cell
 
 The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), giving pa_stage2's tail half its fingers (`pa2_tail_halved`, caught by the model's own transimpedance row), and returning one of pa_stage1's cross capacitors to the wrong output in its layout script (`pa1_cross_cap_swapped`, LVS).
 
+The four-lane array (`cells/apptia_quad.sp`, `doc/quad.md`) places four lanes at a 250 um pitch, each with `pd_bias`, which decouples its photodiode's cathode to the lane's own ground. With three aggressor lanes at 1 mA and 400 uA peak-to-peak, the victim keeps 0 bit errors, an opening of 78.6 % at worst (ss_hot) and 14.4 ps of jitter at worst (ss_cold) on the schematics (`signoff run signoff/apptia_quad.toml`), and 60.4 % at ss_hot with the drawn cells extracted (`make quad-drawn`).
+
 The behavioural model (`model/apptia.va`) takes its parameters from block simulations at each corner in the `model` bench, and `doc/architecture.md` gives its equations. The long runs on it (a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF) are in `doc/model_runs.md`, misses included. The datasheet is `doc/datasheet.md`, with the sensitivity from the whole-band noise.
 
 Plots are in `doc/plots` (made by `make plots`): the transimpedance at the four corners (`transimpedance.png`), the PRBS7 eye at the worst corner (`eye_worst.png`), the input noise density (`noise.png`), bandwidth and opening against photodiode capacitance from the model (`pd_sweep.png`), power by block (`power.png`), the gm/ID tables the devices were sized from (`gmid_tt.png`) and the two layouts (`layout_cgff_core.png`, `layout_pa_stage1.png`). The crossings that the specification's ranges allow are in `doc/crossings.md`, misses included.
@@ -92,7 +94,7 @@ Two commands do all the set-up on a fresh machine, including a Python virtual en
 | `make` | draws the two cells and runs the typical channel (`ac` and `eye` at tt), then prints its table |
 | `make test` | what CI runs: gm/ID tables, the Python tests, the drawn cells, `signoff run` on every configuration in `signoff/`, then the open list |
 
-Other targets, all outside CI: `make layout` writes `build/gds/`, `make model-runs` runs the model bench at every corner and the long runs on the model into `doc/model_runs.md` (about six minutes), `make plots` remakes the plots in `doc/plots` (it runs the model runs and the lane's ac, noise and eye at every corner, about ten minutes), and `make crossings` runs the crossings into `doc/crossings.md` (about five minutes).
+Other targets, all outside CI: `make layout` writes `build/gds/`, `make model-runs` runs the model bench at every corner and the long runs on the model into `doc/model_runs.md` (about six minutes), `make plots` remakes the plots in `doc/plots` (it runs the model runs and the lane's ac, noise and eye at every corner, about ten minutes), `make quad-drawn` runs the four-lane crosstalk benches with the drawn cells extracted (over ten minutes a corner), and `make crossings` runs the crossings into `doc/crossings.md` (about five minutes).
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF for the model, KLayout with the kit's PCells, Python 3, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -102,6 +104,7 @@ The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$
 | `signoff/apptia_levels.toml` | models | operating point, headroom and booster gain, on the schematics, because the extracted netlists do not keep the device names these rows read and capacitance moves no DC level |
 | `signoff/cgff_core.toml` | analog | the drawn core: DRC, LVS, extraction and its own bandwidth row |
 | `signoff/pa_stage1.toml` | analog | the drawn first stage: DRC, LVS, extraction, its own bandwidth row and the planted layout fault |
+| `signoff/apptia_quad.toml` | models | the four-lane array's crosstalk rows on the victim lane, on the schematics (the extracted array runs outside CI, `make quad-drawn`) |
 
 ## Layout of the repository
 
@@ -114,5 +117,6 @@ The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$
 | model | the Verilog-A model of the lane |
 | signoff | the locked limits copy, the configurations, the pending list |
 | crossings | the configurations that add the crossing corners, outside CI |
+| quad | the four-lane array's configuration with the drawn cells extracted, outside CI |
 | tests | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
 | doc | datasheet, architecture, design review, failure notes, attempts on open rows, crossings, model runs, plots |

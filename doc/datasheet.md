@@ -100,6 +100,23 @@ We take the whole-band noise, R = 0.5 A/W, Q = 7 (a bit error ratio near 1e-12) 
 
 These figures hold the lane's own noise only. The limiting amplifier's noise and the eye closure from the lane's own response (opening 62 % at ss_hot) both add to the power a link needs.
 
+## Application
+
+The photodiode's anode goes to `in`. Its cathode must return to the same lane's ground on chip at signal frequencies, because the photocurrent's signal flows back from the lane's ground to the cathode. `pd_bias` (`cells/pd_bias.sp`) does this: 100 ohm from the lane's vdd and 25 pF to its vss, so the cathode sits near vdd less 0.1 V at 1 mA. A cathode biased from the board makes the signal current return through the ground bond wire, and in an array that wire's bounce reaches every other lane (`doc/quad.md`). Every supply and ground pin of every lane must be bonded.
+
+## Four-lane array
+
+`cells/apptia_quad.sp` places four lanes at a 250 um pitch, each with its own `pd_bias`, behind one supply pad pair with 1 nH bond wires and 51 pF of pad decoupling (`doc/quad.md`). The victim is an inner lane on the PRBS7 eye pattern while the three others run uncorrelated PRBS at 1 mA average and 400 uA peak-to-peak.
+
+| Characteristic | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Victim bit errors | 0 | 0 | 0 | 0 | 0 | schematic, `crosstalk_eye` |
+| Victim eye opening (%) | at least 60 | 97.6 | 84.0 | 78.6 | 97.3 | schematic, `crosstalk_eye` |
+| Victim jitter (ps) | at most 20 | 8.1 | 14.4 | 13.7 | 2.8 | schematic, `crosstalk_eye` |
+| Victim eye opening (%) | at least 60 | 91.4 | QDSC | 60.4 | QDFF | extracted, `make quad-drawn` |
+| Largest coupling under the victim's transimpedance (dB) | | 63.7 | 60.9 | 59.4 | 64.6 | schematic, `crosstalk_ac` |
+| Power of four lanes (mW) | | 37.8 | 24.7 | 26.4 | 54.8 | schematic, `crosstalk_eye` |
+
 ## Behavioural model
 
 `model/apptia.va` is the lane's small-signal equations, compiled with OpenVAF, with its parameters taken from block simulations at each corner by the `model` bench (`doc/architecture.md`, section Behavioural model). Its bandwidth agrees with the extracted lane within 3.3 % at every corner, its peaking within 0.26 dB and its low cutoff within 2 %. The long runs on it, a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF, are in `doc/model_runs.md`, misses included.
