@@ -113,7 +113,7 @@ The photodiode's anode goes to `in`. Its cathode must return to the same lane's 
 | Victim bit errors | 0 | 0 | 0 | 0 | 0 | schematic, `crosstalk_eye` |
 | Victim eye opening (%) | at least 60 | 97.6 | 84.0 | 78.6 | 97.3 | schematic, `crosstalk_eye` |
 | Victim jitter (ps) | at most 20 | 8.1 | 14.4 | 13.7 | 2.8 | schematic, `crosstalk_eye` |
-| Victim eye opening (%) | at least 60 | 91.4 | QDSC | 60.4 | QDFF | extracted, `make quad-drawn` |
+| Victim eye opening (%) | at least 60 | 91.4 | 68.7 | 60.4 | 97.3 | extracted, `make quad-drawn` |
 | Largest coupling under the victim's transimpedance (dB) | | 63.7 | 60.9 | 59.4 | 64.6 | schematic, `crosstalk_ac` |
 | Power of four lanes (mW) | | 37.8 | 24.7 | 26.4 | 54.8 | schematic, `crosstalk_eye` |
 
