@@ -61,7 +61,7 @@ Every figure below is from `signoff sim signoff/apptia_quad.toml BENCH --corner 
 | Jitter, lane 2 (ps) | at most 20 | 11.9 | 17.0 | 15.2 | 4.8 | extracted |
 | Ratio of the largest coupling to lane 2's transimpedance (dB) | printed | -66.3 | -63.1 | -61.3 | -66.6 | extracted |
 
-For comparison, the single lane (`signoff sim signoff/apptia.toml eye --corner C`) opens 92.5, 71.0, 62.4 and 97.6 % extracted, and 97.7, 85.8, 80.4 and 97.5 % on its schematics, with 11.6, 17.2, 15.4 and 4.3 ps and 7.5, 14.4, 13.7 and 2.4 ps of jitter. The aggressors cost the victim 1 to 2 points of opening on the schematics and 1 to 2.3 extracted. At ss_hot, extracted, the victim keeps 60.4 % against the row's 60, so that corner has almost no margin, and that margin is the single lane's own (62.4 %): the array adds 2 points to a lane whose bandwidth row is already open at the slow corners. The supply reaches lane 2 about 25 mV low (1.175 V across it at tt), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
+For comparison, the single lane (`signoff sim signoff/apptia.toml eye --corner C`) opens 92.5, 71.0, 62.4 and 97.6 % extracted, and 97.7, 85.8, 80.4 and 97.5 % on its schematics, with 11.6, 17.2, 15.4 and 4.3 ps and 7.5, 14.4, 13.7 and 2.4 ps of jitter. The aggressors cost the victim 0.1 to 1.8 points of opening on the schematics and 0.3 to 2.3 points extracted. At ss_hot, extracted, the victim keeps 60.4 % against the row's 60, so that corner has almost no margin, and that margin is the single lane's own (62.4 %): the array adds 2 points to a lane whose bandwidth row is already open at the slow corners. The supply reaches lane 2 about 25 mV low (1.175 V across it at tt), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
 
 Most of the remaining coupling peaks near 0.5 MHz, below the victim's band, where the DC loops and the 80 MHz pd_bias corner let some photocurrent return through the supply. The three aggressors couple within 0.4 dB of each other.
 
