@@ -177,3 +177,15 @@ Two forms of the Verilog-A model compiled without a message and gave a wrong ac 
 ## Transistor runs outside signoff without the kit's models
 
 The long-run script's first ac of the extracted lane ran ngspice with no start-up file, so the PSP and r3_cmc models were never loaded and the deck failed on every device line. The script now points ngspice at the start-up file that signoff wrote for the model bench's run.
+
+## Array closed by its photodiodes' return
+
+The first four-lane array left each photodiode's cathode on a bias on the board. Every aggressor's signal current then returned through the one ground bond wire, the chip's ground moved 46 to 68 mV pp against the board, and the bounce reached the victim's input through its own 220 fF (`signoff sim signoff/apptia_quad.toml crosstalk_eye`, schematic): 20 bit errors at tt, 65 at ff_cold, 99 ps of jitter at every corner. `pd_bias` beside each lane now decouples its cathode to the lane's own ground, and the victim keeps 0 bit errors and 78.6 % at worst.
+
+## Four-lane operating point
+
+At reltol 1e-4 the operating point of four lanes did not converge, and ngspice's transient fallback left the DC loops unsettled (inputs near 0.7 V at ss_cold). The crosstalk benches run at the default reltol, where source stepping converges, and their posts fail when the log shows the fallback. The single-lane eye gives the same figures at both settings (85.8 % and 14.4 ps at ss_cold).
+
+## Extracted array too slow for CI
+
+With cgff_core and pa_stage1 extracted in four lanes and four loads, one corner of the crosstalk eye took 16 minutes alone and over 30 with the four corners at once, where signoff stopped two of them. ngspice's KLU solver brought a corner to 11 minutes with the same figures. CI runs the array on the schematics, and the extracted array runs outside it (`make quad-drawn`).
