@@ -37,6 +37,8 @@ xload1 outp1 outn1 vdd_load 0 lane_load
 xload2 outp2 outn2 vdd_load 0 lane_load
 xload3 outp3 outn3 vdd_load 0 lane_load
 
+* KLU runs the four extracted lanes 1.5 times faster with the same figures. It breaks
+* .noise, which this deck does not run.
 .options method=gear klu
 
 * reltol stays at its default here. At 1e-4 the operating point of four lanes does not
