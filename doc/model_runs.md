@@ -19,7 +19,7 @@ The PRBS7 columns are the model's own run of the lane's eye bench pattern, for c
 
 ## Model against transistors at the ends of the sweep
 
-The lane's ac on transistors (cgff_core and pa_stage1 extracted, with the netlists of the model bench's run at the corner) against the model's, at both ends of the photodiode sweep. The model's parameters come from blocks simulated with 220 fF, so these rows show how far the sweep can be trusted. The agreement row of the model bench holds the 10 % at 220 fF.
+The lane's ac on transistors (cgff_core and pa_stage1 extracted, with the netlists of the model bench's run at the corner) against the model's, at both ends of the photodiode sweep. The model's parameters come from blocks simulated with 220 fF, so these rows show how far the sweep can be trusted. The agreement row of the model bench holds the 10 % at 220 fF. Where the model's peaking departs from the lane's here, the sweep's peaking column below carries that error.
 
 | Corner | Photodiode (fF) | Lane bandwidth (GHz) | Model bandwidth (GHz) | Error (%) | Lane peaking (dB) | Model peaking (dB) |
 |---|---|---|---|---|---|---|
