@@ -225,17 +225,22 @@ def noise_contributions(totals, groups, ac_freq, zt):
 
 # Supply rejection
 
+def _largest_in_band(freq, name, trace, band):
+    """The largest |trace| over a band of a sweep, and its frequency."""
+    freq, traces = _sweep(freq, {name: _complex_array(trace, name)})
+    low, high = band
+    _check_inside(freq, low, f"the {name} band start")
+    _check_inside(freq, high, f"the {name} band end")
+    inside = (freq >= low * (1 - END_TOLERANCE)) & (freq <= high * (1 + END_TOLERANCE))
+    magnitude = np.abs(traces[name][inside])
+    index = int(np.argmax(magnitude))
+    return float(magnitude[index]), float(freq[inside][index])
+
+
 def supply_figures(freq, vd):
     """psrr_max_vv and psrr_f_max_ghz: the largest |vd| per volt of supply over the supply band."""
-    freq, traces = _sweep(freq, {"vd": _complex_array(vd, "vd")})
-    low, high = SUPPLY_BAND_HZ
-    _check_inside(freq, low, "the supply band start")
-    _check_inside(freq, high, "the supply band end")
-    inside = (freq >= low * (1 - END_TOLERANCE)) & (freq <= high * (1 + END_TOLERANCE))
-    magnitude = np.abs(traces["vd"][inside])
-    index = int(np.argmax(magnitude))
-    return {"psrr_max_vv": float(magnitude[index]), "psrr_f_max_ghz": float(freq[inside][index] / 1e9)}
-
+    largest, at = _largest_in_band(freq, "supply", vd, SUPPLY_BAND_HZ)
+    return {"psrr_max_vv": largest, "psrr_f_max_ghz": at / 1e9}
 
 
 # Crosstalk
@@ -243,24 +248,19 @@ def supply_figures(freq, vd):
 def coupling_figures(freq, coupling, own_freq, own_zt):
     """coupling_dbohm and coupling_ghz, the largest |coupling| in ohms over the coupling band
     and its frequency, and coupling_db, that peak over the victim's own |zt| at 100 MHz."""
-    freq, traces = _sweep(freq, {"coupling": _complex_array(coupling, "coupling")})
-    low, high = COUPLING_BAND_HZ
-    _check_inside(freq, low, "the coupling band start")
-    _check_inside(freq, high, "the coupling band end")
-    inside = (freq >= low * (1 - END_TOLERANCE)) & (freq <= high * (1 + END_TOLERANCE))
-    magnitude = np.abs(traces["coupling"][inside])
-    index = int(np.argmax(magnitude))
-    if magnitude[index] == 0:
+    largest, at = _largest_in_band(freq, "coupling", coupling, COUPLING_BAND_HZ)
+    if largest == 0:
         raise MeasureError("the coupling is zero over the whole band, so no aggressor was driven")
-    peak_db = float(20 * np.log10(magnitude[index]))
+    peak_db = float(20 * np.log10(largest))
 
     own_freq, own = _sweep(own_freq, {"zt": _complex_array(own_zt, "zt")})
     _, reference_db = _db_at_reference(own_freq, own["zt"])
     return {
         "coupling_dbohm": peak_db,
-        "coupling_ghz": float(freq[inside][index] / 1e9),
+        "coupling_ghz": at / 1e9,
         "coupling_db": peak_db - reference_db,
     }
+
 
 # Loop stability
 
