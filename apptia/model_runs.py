@@ -81,9 +81,8 @@ def sweep_case(corner, cdep_ff, osdi):
             "jitter_pp_ps": eye.get("jitter_pp_ps", float("nan")), "bit_errors": eye["bit_errors"]}
 
 
-def ends_case(corner, cdep_ff, osdi):
-    """The model against the extracted lane at one end of the sweep, with the bench's own netlists."""
-    params = load_parameters(corner)
+def ends_case(corner, cdep_ff):
+    """The extracted lane's ac at one end of the sweep, with the model bench's own netlists."""
     bench = Path(str(BENCH_RUN).format(corner=corner))
     folder = (OUT / corner / f"lane_{cdep_ff}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -92,10 +91,18 @@ def ends_case(corner, cdep_ff, osdi):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(SPICE_INIT.resolve()), PDK="ihp-sg13g2")
     lane = model.lane_ac(folder, bench.resolve() / "header.spice", bench.resolve() / "cells.spice",
                          cdep_ff * 1e-15, environment)
-    own = ac_run(folder, params, osdi, cdep_ff)
-    return {"corner": corner, "cpd_ff": cdep_ff, "lane_bw_ghz": lane["bw_ghz"], "bw_ghz": own["bw_ghz"],
-            "bw_error_pct": model.agreement_pct(own["bw_ghz"], lane["bw_ghz"]),
-            "lane_peak_db": lane["peak_db"], "peak_db": own["peak_db"]}
+    return {"corner": corner, "cpd_ff": cdep_ff, "lane_bw_ghz": lane["bw_ghz"], "lane_peak_db": lane["peak_db"]}
+
+
+def against_model(ends_rows, sweep_rows):
+    """Each end of the sweep with the model's figures from the sweep's own run there."""
+    model_rows = {(row["corner"], row["cpd_ff"]): row for row in sweep_rows}
+    joined = []
+    for row in ends_rows:
+        own = model_rows[(row["corner"], row["cpd_ff"])]
+        joined.append(row | {"bw_ghz": own["bw_ghz"], "peak_db": own["peak_db"],
+                             "bw_error_pct": model.agreement_pct(own["bw_ghz"], row["lane_bw_ghz"])})
+    return joined
 
 
 # Report
@@ -211,11 +218,11 @@ def main(argv=None):
             prbs15 = [pool.submit(prbs15_case, corner, osdi) for corner in CORNERS]
             sweep = [pool.submit(sweep_case, corner, cdep, osdi)
                      for corner in CORNERS for cdep in PHOTODIODE_SWEEP_FF]
-            ends = [pool.submit(ends_case, corner, cdep, osdi)
+            ends = [pool.submit(ends_case, corner, cdep)
                     for corner in CORNERS for cdep in (PHOTODIODE_SWEEP_FF[0], PHOTODIODE_SWEEP_FF[-1])]
             prbs15_rows = [job.result() for job in prbs15]
             sweep_rows = [job.result() for job in sweep]
-            ends_rows = [job.result() for job in ends]
+            ends_rows = against_model([job.result() for job in ends], sweep_rows)
     except measure.MeasureError as error:
         print(f"apptia.model_runs: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,8 @@
 * pd_bias: one lane's photodiode cathode, fed from its supply and decoupled to its ground
 .subckt pd_bias pdk vdd vss
 
-* 100 ohm: 1 mA of average photocurrent drops 0.1 V, so the cathode keeps about 0.8 V of
-* reverse bias over the anode at 1.08 V
+* 100 ohm: 1 mA of average photocurrent drops 0.1 V, so at 1.08 V the cathode keeps 0.7 V
+* or more of reverse bias over the anode (in sits at 0.23 to 0.30 V there)
 xrpd vdd pdk vss rppd w=10u l=3.6u b=0
 
 * 25 pF to the lane's own ground

@@ -89,7 +89,7 @@ For NRZ with equal noise on both levels the photocurrent swing needed for a bit 
 
     OMA = 2 Q i_n / R,    P_avg = OMA (r + 1) / (2 (r - 1))
 
-We take the whole-band noise, R = 0.5 A/W, Q = 7 (a bit error ratio near 1e-12) and r = 6 dB (3.98).
+We take the whole-band noise of the `noise` bench (extracted, `signoff run signoff/apptia.toml`), R = 0.5 A/W, Q = 7 (a bit error ratio near 1e-12) and r = 6 dB (3.98).
 
 | Corner | Whole-band noise (uA rms) | OMA (uW) | OMA (dBm) | Average power at 6 dB (uW) | Average power (dBm) |
 |---|---|---|---|---|---|

@@ -164,7 +164,7 @@ With the start-up device removed, the held run at ss_cold never started, and the
 
 ## Model with one pole a block
 
-The first model had one pole for A2, A3, the vo node and each stage, and Cin as the rest of the input's susceptance. Its bandwidth met the lane's within 2.5 % at every corner (`signoff sim signoff/apptia.toml model`), but its PRBS7 eye, worked out from its ac by convolution, opened 79 % at tt and 75 % at ff_cold, against 91 % and 98 % for the lane's own ac worked out the same way. The lane lifts 0.5 to 0.8 dB between 2 and 4 GHz, which no single pole gives, and M1's gate-source capacitance, lifted by the booster, damps the input more than a fixed Cin does, so the model peaked 2.1 dB at ff_cold against 1.3 dB. The model now carries Cgs1 times (1 - A2A3) at the input, a capacitive part C1 of M1's drain current, and a zero and pole pair for the vo node and each stage. Its own PRBS7 eye opens 91 % at tt and 92 % at ff_cold (`make model-runs`).
+The first model had one pole for A2, A3, the vo node and each stage, and Cin as the rest of the input's susceptance. Its bandwidth met the lane's within 2.5 % at every corner (`signoff sim signoff/apptia.toml model`), but its PRBS7 eye, worked out by a short script that convolved the pattern with the ac files of that run, opened 79 % at tt and 75 % at ff_cold, against 91 % and 98 % for the lane's own ac worked out the same way. The lane lifts 0.5 to 0.8 dB between 2 and 4 GHz, which no single pole gives, and M1's gate-source capacitance, lifted by the booster, damps the input more than a fixed Cin does, so the model peaked 2.1 dB at ff_cold against 1.3 dB. The model now carries Cgs1 times (1 - A2A3) at the input, a capacitive part C1 of M1's drain current, and a zero and pole pair for the vo node and each stage. Its own PRBS7 eye opens 91 % at tt and 92 % at ff_cold (`make model-runs`).
 
 ## Post-amplifier deck with an ideal reference
 
@@ -189,3 +189,12 @@ At reltol 1e-4 the operating point of four lanes did not converge, and ngspice's
 ## Extracted array too slow for CI
 
 With cgff_core and pa_stage1 extracted in four lanes and four loads, one corner of the crosstalk eye took 16 minutes alone and over 30 with the four corners at once, where signoff stopped two of them. ngspice's KLU solver brought a corner to 11 minutes with the same figures. CI runs the array on the schematics, and the extracted array runs outside it (`make quad-drawn`).
+
+## Model fitted up to 10 GHz
+
+The first fits ran over 1 to 10 GHz. Above the lane's band the vo node and stage 1 fall faster than one pole, so the fits leaned on that fall, and the model came out 9.95 % slow at ss_cold (`signoff sim signoff/apptia.toml model`), at the edge of the row. Every fit now runs over 1 to 6 GHz, the band that sets the lane's bandwidth.
+
+## Stage 2 with no pole pair
+
+The first zero-and-pole-pair fit of stage 2 found a negative s^2 coefficient at ss_cold and ss_hot, where the stage is close to one pole, and the bench stopped there ("stage 2 shows no stable pole pair"). Each section is now written with time constants, 1 + s t1 + s^2 t2^2, and a fit whose s^2 term comes out negative is refitted with t2 = 0, a single pole with its zero. The Verilog-A section takes t2 = 0 without a special case.
+

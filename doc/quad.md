@@ -13,7 +13,7 @@
 
 ## Why the cathode is decoupled on chip
 
-A photodiode's signal current leaves its cathode and enters the lane's input, so it must find its way back from the lane's ground to the cathode. With the cathodes on a bias on the board, that return crossed the one ground bond wire, which every lane shares. The first array, built that way and run on its schematics, moved the chip's ground 46 to 68 mV pp against the board, and the bounce reached the victim's input through its own 220 fF. The victim's eye closed at every corner (20 bit errors at tt, 65 at ff_cold, 99 ps of jitter everywhere), and the coupling from an aggressor's input to the victim's output came within 4 dB of the victim's own transimpedance at tt. Hand runs at tt with the cathodes moved to each lane's own vss tap brought the coupling down by 54 dB and opened the eye to 97.6 %. `pd_bias` gives the return that path on chip, and its 25 pF is 1.3 ohm at 5 GHz. The 100 ohm sets an 80 MHz corner, so the slow part of the photocurrent returns through the supply instead, where the DC loop has already taken it out.
+A photodiode's signal current leaves its cathode and enters the lane's input, so it must find its way back from the lane's ground to the cathode. With the cathodes on a bias on the board, that return crossed the one ground bond wire, which every lane shares. The first array, built that way (`signoff sim signoff/apptia_quad.toml crosstalk_eye` and `crosstalk_ac` on the schematics), moved the chip's ground 46 to 68 mV pp against the board, and the bounce reached the victim's input through its own 220 fF. The victim's eye closed at every corner (20 bit errors at tt, 65 at ff_cold, 99 ps of jitter everywhere), and the coupling from an aggressor's input to the victim's output came within 4 dB of the victim's own transimpedance at tt. Hand runs of copies of the tt decks in ngspice, with the cathodes moved to each lane's own vss tap, brought the coupling down by 54 dB and opened the eye to 97.6 %. `pd_bias` gives the return that path on chip, and its 25 pF is 1.3 ohm at 5 GHz. The 100 ohm sets an 80 MHz corner, so the slow part of the photocurrent returns through the supply instead, where the DC loop has already taken it out.
 
 ## Supply network in the testbenches
 
