@@ -189,7 +189,6 @@ def core_parameters(freq, vin, vx, vy, vo, zout, photodiode_f=PHOTODIODE_F):
         raise ModelError(f"A2 is {a2:.3g}, the pass device must carry the input to x in phase")
     if a3 >= 0:
         raise ModelError(f"A3 is {a3:.3g}, the booster must invert")
-    r1, tz_vo, t1_vo, t2_vo = fit_pole_pair(freq, traces["zout"], REFERENCE_HZ, FIT_BAND_HZ, "vo impedance")
 
     # M1's current leaves vo through the output impedance
     drive = traces["vy"] - traces["vin"]
@@ -202,6 +201,13 @@ def core_parameters(freq, vin, vx, vy, vo, zout, photodiode_f=PHOTODIODE_F):
     inside = _in_band(freq, FIT_BAND_HZ, "M1's drive")
     omega = 2 * np.pi * freq[inside]
     c1 = float(np.sum(transfer[inside].imag * omega) / np.sum(omega * omega))
+
+    # The vo section is fitted to vo per unit of the modelled drive, not to the impedance
+    # alone, so it takes up the part of M1's drain current that gm1 + s C1 leaves out. Fitted
+    # to the impedance, the model peaked 0.72 dB over the lane at ff_cold.
+    s = 2j * np.pi * freq
+    per_drive = -traces["vo"] / ((gm1 + s * c1) * drive)
+    r1, tz_vo, t1_vo, t2_vo = fit_pole_pair(freq, per_drive, REFERENCE_HZ, FIT_BAND_HZ, "vo per drive")
 
     # gm2 is the rest of the input conductance, with M4 and the sink's output conductance
     admittance = 1.0 / traces["vin"]

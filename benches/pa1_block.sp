@@ -1,6 +1,7 @@
 * pa1_block: pa_stage1 alone, gain and bandwidth between the core and stage 2
 .include ../cells/pa_stage2.sp
 .include ../cells/bias_gen.sp
+.include lane_load.sp
 
 vdd vdd 0 {vdd}
 
@@ -11,7 +12,7 @@ xbias_load vbn_load vbp_load vg2_load xr_load vbt_load vbo_load vbs_load vdd 0 b
 * core output level and R1
 vlevel vdd level dc 0.25
 vsig src level dc 0 ac 1
-xrsrc src inp 0 rppd w=8u l=9.6u b=0
+xrsrc src inp 0 rppd w=8u l=8.16u b=0
 
 * replica output filter, 8 kOhm and 3.9 pF returned to vdd
 xrref level inn 0 rppd w=1u l=30.87u b=0
@@ -21,7 +22,7 @@ xdut inp inn o1p o1n vbt vdd 0 pa_stage1
 
 * stage 2 and its own load copy
 xpa2 o1p o1n o2p o2n vbt vdd 0 pa_stage2
-xload o2p o2n o3p o3n vbt_load vdd 0 pa_stage1
+xload o2p o2n o3p o3n vbt_load vdd 0 next_stage
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@
 .include ../cells/pa_stage1.sp
 .include ../cells/pa_stage2.sp
 .include ../cells/bias_gen.sp
+.include lane_load.sp
 
 vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
@@ -14,7 +15,7 @@ xbias_load vbn_load vbp_load vg2_load xr_load vbt_load vbo_load vbs_load vdd_loa
 vvo vdd vo_level dc 0.24
 vsig src vo_level dc 0 ac 1
 * R1 of the core, its four segments as one
-xrsrc src vo 0 rppd w=8u l=9.6u b=0
+xrsrc src vo 0 rppd w=8u l=8.16u b=0
 * replica output filter, 8 kOhm and 3.9 pF
 xrref vo_level ref 0 rppd w=1u l=30.87u b=0
 xcref ref 0 cap_cmim w=51u l=51u
@@ -24,7 +25,7 @@ xpa1 vo ref o1p o1n vbt vdd 0 pa_stage1
 xpa2 o1p o1n outp outn vbt vdd 0 pa_stage2
 
 * load: next-stage copy on its own supply
-xload outp outn load_outp load_outn vbt_load vdd_load 0 pa_stage1
+xload outp outn load_outp load_outn vbt_load vdd_load 0 next_stage
 
 * DC loop sense filter inputs
 * The first resistor and capacitor of each filter, as drawn in dc_loop, with its 2 fF stub. The

@@ -2,30 +2,33 @@
 .subckt cgff_replica ref g1 vy vbn vbp vg2 xr vbs vdd vss
 
 * quarter core, same units as cgff_core
+* M1 has 4 fingers, a little under a quarter of the core's 18, because 5 took 2 deg from the
+* replica's booster margin at ff, 0 C.
 xm1 out g1 in vss sg13_lv_nmos w=8.8u l=0.13u ng=4
 xm2 x vg2 in vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmp2 x vbp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
 xm3 vy x vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xm4 in vbn vss vss sg13_lv_nmos w=48u l=0.26u ng=12
+xm4 in vbn vss vss sg13_lv_nmos w=56u l=0.26u ng=14
 
 * one segment each of R1 and R3, four of R2 in series
-xr1 vdd out vss rppd w=2u l=9.6u b=0
+xr1 vdd out vss rppd w=2u l=8.16u b=0
 xr3 vdd vy vss rppd w=2u l=8.48u b=0
-xr2a x x1 vss rppd w=1u l=4.98u b=0
-xr2b x1 x2 vss rppd w=1u l=4.98u b=0
-xr2c x2 x3 vss rppd w=1u l=4.98u b=0
-xr2d x3 xr vss rppd w=1u l=4.98u b=0
+xr2a x x1 vss rppd w=1u l=4.0u b=0
+xr2b x1 x2 vss rppd w=1u l=4.0u b=0
+xr2c x2 x3 vss rppd w=1u l=4.0u b=0
+xr2d x3 xr vss rppd w=1u l=4.0u b=0
 
-* dummy input, an eighth of the 320 fF photodiode and pad. The replica carries only DC, and
-* a quarter (80 fF) left its booster loop 49 deg of margin at ff, 0 C, 1.32 V.
+* dummy input, about 20 fF, a sixteenth of the 320 fF photodiode and pad
+* The replica carries only DC, and its booster margin at ff, 0 C, 1.32 V falls as its input
+* capacitance grows: 53.4 deg with this one and 51.2 deg with 40 fF, on the schematic.
 * The standing sink below adds a quarter of the DC-loop sink drain.
-xcdum in vss cap_cmim w=5u l=5u
+xcdum in vss cap_cmim w=3.5u l=3.5u
 
 * standing sink, 5 of the 20 sink units at vbs (60 uA against 240 uA)
 xms in vbs vss vss sg13_lv_nmos w=10u l=0.26u ng=5
 
 * a quarter of the pa_stage1 input on the core output, so both loops see the same output pole
-xcout out vss cap_cmim w=2.4u l=2.4u
+xcout out vss cap_cmim w=2.1u l=2.1u
 
 * output low-pass, 8 kohm and 3.9 pF (5.1 MHz)
 * The capacitor returns to strk, which follows vdd through about the R and C of the core's

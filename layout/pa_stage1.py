@@ -1,18 +1,26 @@
 # pa_stage1 layout from the kit's PCells: klayout -zz [-rd gds=FILE] [-rd png=FILE] -r layout/pa_stage1.py
+import math
 import os
 
 import pya
 
 # device sizes as in cells/pa_stage1.sp, in um
-PAIR_W, PAIR_L, PAIR_NG = 18.0, 0.13, 8
-LOAD_W, LOAD_L = 2.0, 2.25
-CROSS_W, CROSS_L = 4.1, 4.1
-TAIL_W, TAIL_L, TAIL_NG = 656.0, 0.26, 82
-TAIL_ROWS = 2
+PAIR_W, PAIR_L, PAIR_NG = 13.6, 0.13, 8
+LOAD_W, LOAD_L = 2.0, 3.0
+TAIL_W, TAIL_L, TAIL_NG = 496.0, 0.26, 62
 
-# connections by side of the centre line
-LOADS = {"xrln": (-1, "outn"), "xrlp": (1, "outp")}
-CROSS_CAPS = {"xcnn": (-1, "inn", "outn"), "xcnp": (1, "inp", "outp")}
+# branch currents at ff_cold (1.32 V, 0 C), in mA
+# 85 C adds a few percent, so straps and via arrays are sized for 5 % more.
+SIDE_MA = 0.87
+TAIL_MA = 1.75
+HOT = 1.05
+
+# connections
+# A is xm1 and B is xm2. xrln sits above the pair and xrlp below it.
+LOADS = {"xrln": "outn", "xrlp": "outp"}
+LOAD_SIDE = {"xrln": 1, "xrlp": -1}
+DRAIN = {"A": "outn", "B": "outp"}
+GATE = {"A": "inp", "B": "inn"}
 
 OUTPUT = gds if "gds" in globals() else "build/gds/pa_stage1.gds"
 
@@ -23,29 +31,30 @@ top = layout.create_cell("pa_stage1")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal5.pin": (67, 2),
 }
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
 def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layer[name]).insert(shape)
+    return shape
 
 
 def hwire(name, x1, x2, y, width):
-    box(name, x1, y - width / 2, x2, y + width / 2)
+    return box(name, x1, y - width / 2, x2, y + width / 2)
 
 
 def vwire(name, x, y1, y2, width):
-    box(name, x - width / 2, y1, x + width / 2, y2)
+    return box(name, x - width / 2, y1, x + width / 2, y2)
 
 
-def label(name, text, x, y, metal_box):
-    pin = name + ".pin"
-    top.shapes(layer[pin]).insert(metal_box)
-    top.shapes(layer[pin]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+def label(name, text, metal_box):
+    top.shapes(layer[name + ".pin"]).insert(metal_box)
+    top.shapes(layer[name + ".pin"]).insert(pya.DText(text, pya.DTrans(metal_box.center().to_v())))
 
 
 def place(pcell, params, x, y):
@@ -55,15 +64,15 @@ def place(pcell, params, x, y):
     return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-
-# The kit's via stack leaves the metals in between below their minimum area (0.144 um2), so
-# every stack that passes a metal draws it out along pad, given as offsets from the centre.
-def via(bottom, top_layer, x, y, pad=(-0.2, -0.2, 0.2, 0.2)):
-    params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 1, "vn_rows": 1}
-    for metal in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)]:
-        box(metal, x + pad[0], y + pad[1], x + pad[2], y + pad[3])
+# A via array carrying current takes 0.4 mA a via, in as many columns as that needs over
+# the given rows. The kit's via stack leaves a single via's metals in between below their
+# minimum area (0.144 um2), so a one-via stack pads them out.
+def via(bottom, top_layer, x, y, current=0.0, rows=1):
+    columns = max(1, math.ceil(math.ceil(current * HOT / 0.4) / rows))
+    params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": columns, "vn_rows": rows}
+    if columns * rows == 1:
+        for metal in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)]:
+            box(metal, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
     return place("via_stack", params, x, y)
 
 
@@ -82,12 +91,20 @@ def um(value):
     return "%.3fu" % value
 
 
-# pair, two fingers at a time in the order AB..BA, between two dummies
+# kit limits: Metal1 0.36 mA up to 0.36 um and 1 mA/um wider, Metal2 to Metal5 0.6 mA up
+# to 0.3 um and 2 mA/um wider
+def width_for(current, metal):
+    current *= HOT
+    if metal == "Metal1":
+        return 0.16 if current <= 0.36 else math.ceil(max(0.36, current / 1.0) * 100) / 100
+    return 0.2 if current <= 0.6 else math.ceil(max(0.3, current / 2.0) * 100) / 100
+
+
+# pair, two fingers at a time in the order AB..BA
 assert PAIR_NG % 4 == 0, "the mirrored AB..BA order needs a multiple of 4 fingers a side"
 left_half = ["A" if k % 2 == 0 else "B" for k in range(PAIR_NG // 2)]
 pair_order = left_half + left_half[::-1]
-gates = 2 * PAIR_NG + 2
-pair = place("nmos", {"w": um(PAIR_W / PAIR_NG * gates), "l": um(PAIR_L), "ng": gates}, 0, 0)
+pair = place("nmos", {"w": um(2 * PAIR_W), "l": um(PAIR_L), "ng": 2 * PAIR_NG}, 0, 0)
 strips = cell_boxes(pair, "Metal1")
 pair.transform(pya.DTrans(pya.DVector(-(strips[0].left + strips[-1].right) / 2, 0)))
 strips = cell_boxes(pair, "Metal1")
@@ -95,222 +112,217 @@ poly = cell_boxes(pair, "GatPoly")
 active = active_box(pair)
 pair_top = active.top
 pair_half = active.right
+sources = strips[0::2]
+drains = [(strips[1 + 2 * index], device) for index, device in enumerate(pair_order)]
 
-# A is M1 (gate inp, drain outn) and B is M2 (gate inn, drain outp)
-DRAIN = {"A": "outn", "B": "outp"}
-GATE = {"A": "inp", "B": "inn"}
-drains = []
-for index, device in enumerate(pair_order):
-    drains.append((strips[2 + 2 * index], device))
-sources = [strips[0], strips[-1]] + [strips[1 + 2 * k] for k in range(PAIR_NG + 1)]
+# xm1's drains go up to outn and its gates down to inp, xm2 the other way round. Each input
+# then shares a side only with the output that moves in phase with it, and the two outputs,
+# like the two inputs, are a whole active apart. The tail bus crosses the middle in Metal2.
+UP = {"A": 1, "B": -1}
+OUT_OFFSET = 1.25
+OUT_Y = {"outn": pair_top + OUT_OFFSET, "outp": -OUT_OFFSET}
+IN_Y = {"inp": -0.42, "inn": pair_top + 0.42}
+SIGNAL_WIDTH = 0.2
+TAIL_BUS_Y = pair_top / 2
 
-# rails
-# Output rails lie across the drain contacts and input rails across the gate contacts, so no
-# drain or gate needs a drop of its own. An input shares its layer only with the output its
-# cross capacitor goes to. A long run on one layer from a gate to the drain it controls is
-# Miller coupling, which costs about four times as much bandwidth per fF as one to ground.
-GATE_Y = -0.64
-RAIL = {
-    "outn": ("Metal3", 0.95),
-    "outp": ("Metal5", pair_top - 0.3),
-    "inp": ("Metal5", GATE_Y),
-    "inn": ("Metal3", GATE_Y - 0.9),
-}
-RAIL_WIDTH = 0.2
-UP = (-0.1, -0.1, 0.1, 0.64)
-DOWN = (-0.1, -0.64, 0.1, 0.1)
-PARTNER = {"outn": "outp", "outp": "outn", "inp": "inn", "inn": "inp"}
-SIDE = {"outn": -1, "inn": -1, "outp": 1, "inp": 1}
-pair_points = {net: [] for net in RAIL}
-side_points = {net: [] for net in RAIL}
+# The signal rails run in Metal2, which came out lower in capacitance than the pin layers
+# with their via stacks at every contact. Each rail climbs to its pin layer once, at its end.
+RAIL_METAL = {"outn": "Metal2", "outp": "Metal2", "inp": "Metal2", "inn": "Metal2"}
+PIN_METAL = {"outn": "Metal3", "outp": "Metal5", "inp": "Metal5", "inn": "Metal3"}
 
-tail_bus_y = 0.35
-tail_strap_x = strips[-1].center().x
-cap_x = pair_half + 0.4 + (CROSS_W + 1.2) / 2
-landing_y = -0.9
-cap_y = landing_y + 0.7
-plate_inner = cap_x - CROSS_W / 2 - 0.6
-plate_tab_x = plate_inner - 0.39
-landing_x = plate_inner - 0.56
-load_x = plate_tab_x - 0.55
+# Each load drops onto the middle of its rail, two drains to either side.
+OUT_WIDTH = width_for(SIDE_MA / 2, "Metal2")
 
+# taps beside the pair, tail straps and the supply strap outside them
+tap_left = pair_half + 0.5
+tap_right = tap_left + 0.6
+tap_x = (tap_left + tap_right) / 2
+strap_x = tap_right + 0.7
+vdd_x = -(strap_x + 1.2)
+TAIL_STRAP_WIDTH = width_for(TAIL_MA / 2, "Metal3")
+TAIL_BUS_WIDTH = width_for(TAIL_MA / 2, "Metal2")
+SUPPLY_STRAP_WIDTH = width_for(SIDE_MA, "Metal2")
 
-def rail_via(x, net, bottom="Metal1", pad=UP):
-    metal, y = RAIL[net]
-    via(bottom, metal, x, y, pad=pad)
-    pair_points[net].append(x)
-
-
-# pair sources to the tail bus
+# pair sources to the tail bus, 0.22 mA a strip
 for strip in sources:
-    via("Metal1", "Metal2", strip.center().x, tail_bus_y)
-hwire("Metal2", -tail_strap_x - 0.3, tail_strap_x + 0.3, tail_bus_y, 0.3)
+    via("Metal1", "Metal2", strip.center().x, TAIL_BUS_Y)
+bus_end = strap_x + TAIL_STRAP_WIDTH / 2
+hwire("Metal2", -bus_end, bus_end, TAIL_BUS_Y, TAIL_BUS_WIDTH)  # 0.87 mA at each end
 
-# pair drains
-# Pads reach up along their own drain strip, where they add the least.
+# dummy gates
+# The dummies are poly only, tied to the tap beside them. Magic hands a shorted dummy
+# transistor on the tail the whole tail node's diffusion a second time, and the simulation
+# then adds it to the tail.
+for side in (-1, 1):
+    inner = side * (pair_half + 0.07)
+    x = side * (pair_half + 0.22)
+    contact_y = pair_top + 0.33
+    box("GatPoly", inner, poly[0].bottom, inner + side * PAIR_L, poly[0].top)
+    box("GatPoly", inner, poly[0].top - 0.1, inner + side * 0.3, contact_y + 0.15)
+    box("Cont", x - 0.08, contact_y - 0.08, x + 0.08, contact_y + 0.08)
+    box("Metal1", x - side * 0.08, contact_y - 0.13, side * tap_x, contact_y + 0.13)
+
+# pair drains out to their own rail, 0.22 mA a strip
 for strip, device in drains:
-    rail_via(strip.center().x, DRAIN[device])
+    net = DRAIN[device]
+    x, y = strip.center().x, OUT_Y[net]
+    edge = pair_top if UP[device] > 0 else 0
+    box("Metal1", strip.left, edge, strip.right, y + UP[device] * 0.2)
+    via("Metal1", RAIL_METAL[net], x, y, SIDE_MA / 4)
 
-# pair gates, a poly bridge under each finger pair
-# The contact sits 0.64 um below the active edge. Its Metal1 faces the end of the drain strip
-# above it, and at 0.21 um that Miller coupling cost more than the longer poly.
+# pair gates, a poly bridge across the end of each finger pair with a contact on both fingers
 for index, device in enumerate(pair_order):
-    left, right = poly[1 + 2 * index], poly[2 + 2 * index]
+    left, right = poly[2 * index], poly[2 * index + 1]
     x = drains[index][0].center().x
-    box("GatPoly", left.left, GATE_Y - 0.21, right.right, -0.12)
-    box("Cont", x - 0.08, GATE_Y - 0.08, x + 0.08, GATE_Y + 0.08)
-    box("Metal1", x - 0.2, GATE_Y - 0.13, x + 0.2, GATE_Y + 0.13)
     net = GATE[device]
-    metal, y = RAIL[net]
-    if y == GATE_Y:
-        rail_via(x, net, pad=(-0.19, -0.19, 0.19, 0.19))
+    y = IN_Y[net]
+    if UP[device] > 0:
+        box("GatPoly", left.left - 0.085, y - 0.15, right.right + 0.085, left.bottom + 0.06)
     else:
-        via("Metal1", "Metal2", x, GATE_Y)
-        vwire("Metal2", x, y - 0.1, GATE_Y, 0.2)
-        rail_via(x, net, "Metal2", pad=DOWN)
+        box("GatPoly", left.left - 0.085, left.top - 0.06, right.right + 0.085, y + 0.15)
+    for finger in (left, right):
+        fx = finger.center().x
+        box("Cont", fx - 0.08, y - 0.08, fx + 0.08, y + 0.08)
+    box("Metal1", left.center().x - 0.13, y - 0.13, right.center().x + 0.13, y + 0.13)
+    via("Metal1", RAIL_METAL[net], x, y)
 
-# dummy gates tied to the tail
-for gate, outer, inner in ((poly[0], strips[0], strips[1]), (poly[-1], strips[-1], strips[-2])):
-    x = gate.center().x
-    box("GatPoly", x - 0.15, -0.55, x + 0.15, -0.12)
-    box("Cont", x - 0.08, -0.42, x + 0.08, -0.26)
-    left, right = min(outer.left, inner.left), max(outer.right, inner.right)
-    box("Metal1", left, -0.47, right, -0.21)
-    box("Metal1", outer.left, -0.21, outer.right, 0)
-    box("Metal1", inner.left, -0.21, inner.right, 0)
+# signal rails across their contacts
+rails = {}
+for net in ("outn", "outp"):
+    xs = [strip.center().x for strip, device in drains if DRAIN[device] == net]
+    rails[net] = hwire(RAIL_METAL[net], min(xs) - 0.2, max(xs) + 0.2, OUT_Y[net], OUT_WIDTH)  # 0.44 mA
+for net in ("inp", "inn"):
+    xs = [drains[k][0].center().x for k, device in enumerate(pair_order) if GATE[device] == net]
+    rails[net] = hwire(RAIL_METAL[net], min(xs) - 0.2, max(xs) + 0.2, IN_Y[net], SIGNAL_WIDTH)
 
-# cross capacitors
-for name, (side, top_net, bottom_net) in CROSS_CAPS.items():
-    cx = side * cap_x
-    place("cmim", {"w": um(CROSS_W), "l": um(CROSS_L)}, cx - CROSS_W / 2, cap_y - CROSS_L / 2)
-
-    # bottom plate, a Metal5 tab from the end of its rail
-    metal, y = RAIL[bottom_net]
-    tab = side * plate_tab_x
-    if metal != "Metal5":
-        via(metal, "Metal5", tab, y, pad=(min(-0.1, side * 0.64), -0.1, max(0.1, side * 0.64), 0.1))
-    hwire("Metal5", tab, side * (plate_inner + 0.3), y, RAIL_WIDTH)
-    side_points[bottom_net].append(tab)
-
-    # top plate over to a landing between the pair and the plate
-    # The cap sits low enough for its own TopMetal1 to cover the landing's height, which keeps
-    # the bridge short.
-    lx = side * landing_x
-    box("TopMetal1", lx - side * 0.82, landing_y - 0.82, side * (plate_inner + 1.2), landing_y + 0.82)
-    metal, y = RAIL[top_net]
-    via(metal, "TopMetal1", lx, landing_y)
-    vwire(metal, lx, min(y, landing_y) - 0.1, max(y, landing_y) + 0.1, RAIL_WIDTH)
-    side_points[top_net].append(lx)
-
-# loads, each dropping in Metal4 onto its own rail
-# The resistor's pSD starts 0.61 um below its origin and must stay 0.30 um from the pair's gates.
-load_y = max(gate.top for gate in poly) + 0.3 + 0.61
-supply_terminals = []
-for name, (side, net) in LOADS.items():
-    x = side * load_x
-    resistor = place("rppd", {"w": um(LOAD_W), "l": um(LOAD_L), "b": 0}, x - LOAD_W / 2, load_y)
+# loads, each with its output end towards the pair, dropping onto the middle of its rail
+# The rppd's terminal bar reaches 0.43 um past its body.
+clearance = OUT_OFFSET + 0.25 + 0.3 + 0.43
+origins = {"xrln": pair_top + clearance, "xrlp": -clearance - LOAD_L}
+terminals = {}
+for name, net in LOADS.items():
+    params = {"w": um(LOAD_W), "l": um(LOAD_L), "b": 0}
+    resistor = place("rppd", params, -LOAD_W / 2, origins[name])
     bottom, upper = cell_boxes(resistor, "Metal1")
-    supply_terminals.append(upper)
-    via("Metal1", "Metal4", x, bottom.center().y, pad=DOWN)
-    metal, y = RAIL[net]
-    vwire("Metal4", x, y - 0.15, bottom.center().y + 0.1, 0.3)
-    if metal == "Metal5":
-        via("Metal4", "Metal5", x, y)
-    else:
-        via(metal, "Metal4", x, y)
-    side_points[net].append(x)
+    output, supply = (bottom, upper) if LOAD_SIDE[name] > 0 else (upper, bottom)
+    terminals[name] = supply
+    y = output.center().y
+    via("Metal1", RAIL_METAL[net], 0, y, SIDE_MA)
+    drop = width_for(SIDE_MA, RAIL_METAL[net])
+    vwire(RAIL_METAL[net], 0, min(y, OUT_Y[net]), max(y, OUT_Y[net]), drop)  # 0.87 mA
 
-# Both rails of a pair span the whole pair, so they have equal length there whatever the
-# sizes, and each then runs out to its own side.
-for net, (metal, y) in RAIL.items():
-    reach = pair_points[net] + [-x for x in pair_points[PARTNER[net]]] + side_points[net]
-    hwire(metal, min(reach) - 0.15, max(reach) + 0.15, y, RAIL_WIDTH)
+# supply rail over xrln and a strap round the pair to xrlp
+upper = terminals["xrln"]
+vdd_right = LOAD_W / 2 + 0.2
+vdd_top = upper.bottom + width_for(TAIL_MA, "Metal1")
+vdd_box = box("Metal1", vdd_x - 0.5, upper.bottom, vdd_right, vdd_top)  # 1.75 mA
+lower_y = terminals["xrlp"].center().y
+via("Metal1", "Metal2", 0, lower_y, SIDE_MA)
+hwire("Metal2", vdd_x - SUPPLY_STRAP_WIDTH / 2, 0.5, lower_y, SUPPLY_STRAP_WIDTH)  # 0.87 mA
+strap_bottom = lower_y - SUPPLY_STRAP_WIDTH / 2
+vwire("Metal2", vdd_x, strap_bottom, vdd_box.center().y, SUPPLY_STRAP_WIDTH)  # 0.87 mA
+via("Metal1", "Metal2", vdd_x, vdd_box.center().y, SIDE_MA, rows=2)
 
-# supply rail over the load terminals
-vdd_bottom = min(terminal.bottom for terminal in supply_terminals)
-vdd_box = pya.DBox(-load_x - LOAD_W / 2, vdd_bottom, load_x + LOAD_W / 2, vdd_bottom + 1.0)
-box("Metal1", vdd_box.left, vdd_box.bottom, vdd_box.right, vdd_box.top)
+# pair taps
+for side in (-1, 1):
+    x = side * tap_x
+    place("ptap1", {"w": "0.6u", "l": um(pair_top + 0.6)}, x - 0.3, -0.3)
+    box("Metal1", x - 0.23, 0, x + 0.23, pair_top + 0.46)
 
-# tail rows
-# Every row takes an even number of fingers, so that both ends are sources and the row is
-# mirror-symmetric. 82 fingers in 2 rows are one row of 42 and one of 40.
+# tail rows, mirrored about a shared gate bar
+# Row 1 sends its sources up to the tap above it and row 2 down to the tap below it. Both
+# rows take an even number of fingers, so every row ends in sources.
 assert TAIL_NG % 2 == 0
-base = 2 * (TAIL_NG // (2 * TAIL_ROWS))
-extra = (TAIL_NG - base * TAIL_ROWS) // 2
-row_fingers = [base + 2 if row < extra else base for row in range(TAIL_ROWS)]
+row_fingers = [2 * ((TAIL_NG + 2) // 4), TAIL_NG - 2 * ((TAIL_NG + 2) // 4)]
 tail_finger_w = TAIL_W / TAIL_NG
+TAP_HEIGHT = 1.0
+BAR_GAP = 0.7
 
-# The active starts 1.0 um above the row's tap, because pSD must stay 0.30 um from an nMOS gate.
-row_height = tail_finger_w + 1.7
-tail_top = min(cap_y - CROSS_L / 2 - 0.6, landing_y - 0.82) - 0.9
-widest = None
+# The upper tap starts 0.5 um below xrlp's pSD, which reaches 0.61 um past the body.
+upper_tap_top = origins["xrlp"] - 0.61 - 0.5
+row1_top = upper_tap_top - TAP_HEIGHT - 0.6
+row2_top = row1_top - tail_finger_w - BAR_GAP
+lower_tap_top = row2_top - tail_finger_w - 0.6
+
 rows = []
-for row, fingers in enumerate(row_fingers):
-    bottom = tail_top - (row + 1) * row_height
-    device = place("nmos", {"w": um(tail_finger_w * fingers), "l": um(TAIL_L), "ng": fingers}, 0, 0)
+for fingers, row_top in zip(row_fingers, (row1_top, row2_top)):
+    params = {"w": um(tail_finger_w * fingers), "l": um(TAIL_L), "ng": fingers}
+    device = place("nmos", params, 0, 0)
     row_strips = cell_boxes(device, "Metal1")
-    device.transform(pya.DTrans(pya.DVector(-(row_strips[0].left + row_strips[-1].right) / 2, bottom + 1.0)))
-    rows.append((bottom, device))
-    extent = active_box(device).right
-    widest = extent if widest is None else max(widest, extent)
+    shift = pya.DVector(-(row_strips[0].left + row_strips[-1].right) / 2, row_top - tail_finger_w)
+    device.transform(pya.DTrans(shift))
+    rows.append(device)
+row_half = max(active_box(device).right for device in rows)
+vbt_x = row_half + 0.55
+vss_x = row_half + 1.4
+tap_span = 2 * vss_x + 0.6
 
-vbt_x = widest + 0.6
-vss_x = widest + 1.6
-narrowest = min(cell_boxes(device, "Metal1")[-2].center().x for _, device in rows)
-assert narrowest > tail_strap_x + 1.0, "the tail rows must be wider than the pair"
-tail_straps = (tail_strap_x, (tail_strap_x + narrowest) / 2)
+for tap_top in (upper_tap_top, lower_tap_top):
+    place("ptap1", {"w": um(tap_span), "l": um(TAP_HEIGHT)}, -tap_span / 2, tap_top - TAP_HEIGHT)
+    tap_bottom = tap_top - TAP_HEIGHT
+    box("Metal1", -vss_x - 0.3, tap_bottom + 0.1, vss_x + 0.3, tap_top - 0.1)  # 0.45 mA each way
 
-for bottom, device in rows:
+tap_edges = (upper_tap_top - TAP_HEIGHT + 0.1, lower_tap_top - 0.1)
+for device, fingers, tap_edge in zip(rows, row_fingers, tap_edges):
     row_strips = cell_boxes(device, "Metal1")
-    row_poly = cell_boxes(device, "GatPoly")
     row_active = active_box(device)
-    active_top = row_active.top
     middle = row_active.center().y
 
-    # substrate tap under the row
-    place("ptap1", {"w": um(2 * vss_x + 0.6), "l": "0.6u"}, -vss_x - 0.3, bottom)
-    for side in (-1, 1):
-        via("Metal1", "Metal2", side * vss_x, bottom + 0.3)
-
-    # sources down to the tap, drains to the row's tail bar
+    # sources to the tap, drains to the row's tail bar
     for index, strip in enumerate(row_strips):
         if index % 2 == 0:
-            box("Metal1", strip.left, bottom + 0.3, strip.right, row_active.bottom)
+            box("Metal1", strip.left, strip.center().y, strip.right, tap_edge)
         else:
             via("Metal1", "Metal2", strip.center().x, middle)
-    hwire("Metal2", row_strips[1].center().x - 0.15, row_strips[-2].center().x + 0.15, middle, 0.3)
-    for x in tail_straps:
-        for side in (-1, 1):
-            via("Metal2", "Metal3", side * x, middle)
-
-    # gate bar
-    box("GatPoly", row_poly[0].left - 0.05, active_top + 0.12, row_poly[-1].right + 0.05, active_top + 0.48)
-    for gate in row_poly:
-        x = gate.center().x
-        box("Cont", x - 0.08, active_top + 0.22, x + 0.08, active_top + 0.38)
-    box("Metal1", -vbt_x - 0.15, active_top + 0.2, vbt_x + 0.15, active_top + 0.4)
+    row_ma = TAIL_MA * fingers / TAIL_NG
+    bar_left, bar_right = row_strips[1].center().x - 0.15, row_strips[-2].center().x + 0.15
+    hwire("Metal2", bar_left, bar_right, middle, width_for(row_ma / 2, "Metal2"))  # 0.45 mA at most
     for side in (-1, 1):
-        via("Metal1", "Metal2", side * vbt_x, active_top + 0.3)
+        via("Metal2", "Metal3", side * strap_x, middle, row_ma / 2, rows=2)
 
-# tail, vbt and vss straps
-first_middle = active_box(rows[0][1]).center().y
-last_middle = active_box(rows[-1][1]).center().y
-last_bottom = rows[-1][0]
+# shared gate bar, a contact on every finger under a Metal1 strap
+bar_y = row1_top - tail_finger_w - BAR_GAP / 2
+row_poly = cell_boxes(rows[0], "GatPoly") + cell_boxes(rows[1], "GatPoly")
+box("GatPoly", min(g.left for g in row_poly) - 0.05, bar_y - BAR_GAP / 2 + 0.12,
+    max(g.right for g in row_poly) + 0.05, bar_y + BAR_GAP / 2 - 0.12)
+for x in sorted(set(round(g.center().x, 3) for g in row_poly)):
+    box("Cont", x - 0.08, bar_y - 0.08, x + 0.08, bar_y + 0.08)
+box("Metal1", -vbt_x - 0.15, bar_y - 0.13, vbt_x + 0.15, bar_y + 0.13)
+via("Metal1", "Metal2", -vbt_x, bar_y)
+vbt_box = vwire("Metal2", -vbt_x, bar_y - 0.1, bar_y + 0.9, 0.3)
+
+# tail straps from the pair down to both rows
+row2_middle = active_box(rows[1]).center().y
 for side in (-1, 1):
-    vwire("Metal2", side * tail_strap_x, first_middle, tail_bus_y, 0.4)
-    for x in tail_straps:
-        vwire("Metal3", side * x, last_middle - 0.15, first_middle + 0.15, 0.4)
-    vwire("Metal2", side * vbt_x, last_bottom, tail_top, 0.3)
-    vwire("Metal2", side * vss_x, last_bottom, tail_top, 0.3)
+    via("Metal2", "Metal3", side * strap_x, TAIL_BUS_Y, TAIL_MA / 2, rows=2)
+    x = side * strap_x
+    vwire("Metal3", x, row2_middle - 0.3, TAIL_BUS_Y + 0.3, TAIL_STRAP_WIDTH)  # 0.87 mA
 
-# ports
-for net, (metal, y) in RAIL.items():
-    end = SIDE[net] * max(abs(x) for x in pair_points[net] + side_points[net])
-    half_width = RAIL_WIDTH / 2
-    label(metal, net, end, y, pya.DBox(end - 0.1, y - half_width, end + 0.1, y + half_width))
-label("Metal1", "vdd", 0, vdd_box.center().y, vdd_box)
-label("Metal2", "vbt", -vbt_x, tail_top - 0.3, pya.DBox(-vbt_x - 0.15, tail_top - 0.6, -vbt_x + 0.15, tail_top))
-label("Metal2", "vss", -vss_x, tail_top - 0.3, pya.DBox(-vss_x - 0.15, tail_top - 0.6, -vss_x + 0.15, tail_top))
+# vss: pair taps down to the upper tap, side straps down to the bottom rail
+upper_ma = TAIL_MA * row_fingers[0] / TAIL_NG / 2
+strap_width = width_for(upper_ma, "Metal2")
+for side in (-1, 1):
+    vwire("Metal1", side * tap_x, upper_tap_top - 0.2, 0, 0.36)
+    via("Metal1", "Metal2", side * vss_x, upper_tap_top - TAP_HEIGHT / 2, upper_ma, rows=2)
+    x = side * vss_x
+    vwire("Metal2", x, lower_tap_top - TAP_HEIGHT / 2, upper_tap_top - 0.1, strap_width)  # 0.45 mA
+vss_rail_y = lower_tap_top - TAP_HEIGHT / 2
+vss_width = width_for(TAIL_MA, "Metal2")
+for index in range(-4, 5):
+    via("Metal1", "Metal2", index * vss_x / 4.5, vss_rail_y, TAIL_MA / 8, rows=2)
+vss_box = hwire("Metal2", -vss_x - 0.25, vss_x + 0.25, vss_rail_y, vss_width)  # 1.75 mA
+
+# ports, at the outer end of each signal rail
+for net in ("outn", "outp", "inp", "inn"):
+    rail = rails[net]
+    x = rail.right - 0.19 if net in ("outp", "inp") else rail.left + 0.19
+    y = rail.center().y
+    if PIN_METAL[net] != RAIL_METAL[net]:
+        via(RAIL_METAL[net], PIN_METAL[net], x, y)
+    label(PIN_METAL[net], net, box(PIN_METAL[net], x - 0.19, y - 0.19, x + 0.19, y + 0.19))
+label("Metal1", "vdd", vdd_box)
+label("Metal2", "vbt", vbt_box)
+label("Metal2", "vss", vss_box)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

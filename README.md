@@ -35,51 +35,53 @@ The figures below come from `signoff run` on each configuration, at the four loc
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Bit errors, PRBS7 | 0 | 0 | 0 | 0 | 0 | met |
-| Transimpedance at 100 MHz (dBOhm) | at least 57 | 60.7 | 59.5 | 58.4 | 62.2 | met |
-| -3 dB bandwidth, extracted (GHz) | at least 5 | 5.76 | 4.75 | 4.42 | 7.03 | missed at ss_cold and ss_hot, open |
-| -3 dB bandwidth, stretch (GHz) | at least 7 | 5.76 | 4.75 | 4.42 | 7.03 | stretch |
-| Peaking (dB) | at most 1.5 | 0.85 | 0.68 | 0.54 | 1.32 | met |
-| Low cutoff (MHz) | at most 1 | 0.17 | 0.12 | 0.07 | 0.32 | met |
-| Input noise, 1 kHz to 5 GHz (uA) | at most 3 | 2.46 | 2.21 | 2.41 | 2.50 | met |
-| Input noise, stretch (uA) | at most 2 | 2.46 | 2.21 | 2.41 | 2.50 | stretch |
-| Booster loop phase margin (deg) | at least 50 | 63.8 | 72.9 | 82.7 | 56.1 | met |
-| Replica booster phase margin (deg) | at least 50 | 60.5 | 68.8 | 77.6 | 52.8 | met |
-| DC loop phase margin (deg) | at least 50 | 84.1 | 85.8 | 87.1 | 79.9 | met |
-| Start-up, transimpedance after ramp and held dead bias (dBOhm) | at least 57 | 60.8 | 59.6 | 58.5 | 62.3 | met |
-| Eye opening (%) | at least 60 | 92.5 | 71.0 | 62.4 | 97.6 | met |
-| Jitter at the decision threshold (ps) | at most 20 | 11.6 | 17.2 | 15.4 | 4.3 | met |
-| Power (mW) | at most 9.5 | 8.58 | | | | met, tt only |
-| Offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | 5.4 | | | | met, tt only |
-| Offset, loop open, dark (mV, sigma) | no limit | 43.2 | | | | printed |
-| Model bandwidth against the extracted lane | at most 10 % | 1.7 | 0.5 | 2.0 | 3.3 | met |
+| Transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.2 | met |
+| -3 dB bandwidth, extracted (GHz) | at least 5 | 6.69 | 5.59 | 5.17 | 8.15 | met |
+| -3 dB bandwidth, stretch (GHz) | at least 7 | 6.69 | 5.59 | 5.17 | 8.15 | stretch |
+| Peaking (dB) | at most 1.5 | 0.84 | 0.73 | 0.57 | 1.28 | met |
+| Low cutoff (MHz) | at most 1 | 0.16 | 0.11 | 0.06 | 0.30 | met |
+| Input noise, 1 kHz to 5 GHz (uA) | at most 3 | 2.64 | 2.49 | 2.74 | 2.59 | met |
+| Input noise, stretch (uA) | at most 2 | 2.64 | 2.49 | 2.74 | 2.59 | stretch |
+| Booster loop phase margin (deg) | at least 50 | 60.5 | 70.4 | 80.7 | 52.2 | met |
+| Replica booster phase margin (deg) | at least 50 | 62.7 | 71.6 | 80.7 | 54.6 | met |
+| DC loop phase margin (deg) | at least 50 | 84.6 | 86.2 | 87.3 | 80.7 | met |
+| Start-up, transimpedance after ramp and held dead bias (dBOhm) | at least 57 | 59.8 | 58.7 | 57.6 | 61.3 | met |
+| Eye opening (%) | at least 60 | 93.1 | 90.7 | 84.2 | 94.8 | met |
+| Jitter at the decision threshold (ps) | at most 20 | 5.8 | 16.8 | 16.4 | 1.7 | met |
+| Power (mW) | at most 9.5 | 8.89 | | | | met, tt only |
+| Offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -4.2 to 5.1 | | | | met, tt only |
+| Offset, loop open, dark (mV, sigma) | no limit | 43.6 | | | | printed |
+| Model bandwidth against the extracted lane | at most 10 % | 1.6 | 1.4 | 0.8 | 1.7 | met |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Offset, loop closed, dark (mV, 3 sigma) | within 10 | 5.3 | | | | met |
-| Dark sink current, mean less 3 sigma (uA) | at least 0 | 338 | 247 | 258 | 455 | met |
-| Whole-band input noise (uA) | at most 3 | 2.97 | 2.45 | 2.66 | 3.38 | stretch |
+| Offset, loop closed, dark (mV, 3 sigma) | within 10 | -4.2 to 5.0 | | | | met |
+| Dark sink current, mean less 3 sigma (uA) | at least 0 | 121 | 68.6 | 88.8 | 171 | met |
+| Whole-band input noise (uA) | at most 3 | 3.56 | 2.98 | 3.22 | 3.97 | stretch |
 | Start-up time of the bias (us) | at most 2 | 0.14 | 0.27 | 0.23 | 0.08 | met |
-| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.67 | 0.51 | 0.51 | 1.10 | missed, open |
-| Post-amplifier gain (dB) | at least 7.5 | 11.9 | 9.9 | 9.0 | 14.1 | met |
-| Booster loop gain, the lesser of 0 and 85 C | 3.6 to 8.5 | 5.9 | 4.9 | 4.9 | 6.2 | met (7.6 at ff_cold, 0 C) |
-| Least headroom margin (mV) | at least 0 | 32 | 9.6 | 9.6 | 19.4 | met |
-| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 6.88 | 5.63 | 5.16 | 8.63 | missed, open |
-| Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 6.79 | 5.87 | 5.73 | 7.84 | missed, open |
-| Model transimpedance at 100 MHz (dBOhm) | at least 57 | 60.7 | 59.5 | 58.4 | 62.2 | met |
-| Model peaking less the lane's (dB) | within 0.5 | 0.23 | -0.02 | -0.26 | 0.15 | met |
-| Model low cutoff against the lane's (%) | at most 20 | 1.8 | 1.8 | 1.9 | 1.6 | met |
+| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 1.07 | 0.81 | 0.75 | 1.52 | missed, open |
+| Post-amplifier gain (dB) | at least 7.5 | 12.3 | 10.4 | 9.4 | 14.4 | met |
+| Booster loop gain, the lesser of 0 and 85 C | 3.6 to 8.5 | 5.3 | 4.4 | 4.4 | 5.6 | met (6.9 at ff_cold, 0 C) |
+| Least headroom margin (mV) | at least 0 | 31.6 | 9.0 | 9.0 | 9.3 | met |
+| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 7.77 | 6.43 | 5.95 | 9.61 | missed, open |
+| Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 8.95 | 7.98 | 7.88 | 9.96 | missed, open |
+| Model transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.2 | met |
+| Model peaking less the lane's (dB) | within 0.5 | 0.10 | 0.04 | -0.22 | -0.16 | met |
+| Model low cutoff against the lane's (%) | at most 20 | 2.1 | 2.1 | 2.4 | 1.9 | met |
 
-The least headroom margin is the lowest of the eleven headroom rows over both temperatures at each corner (so ss_cold and ss_hot, which differ only in temperature, share it): the OTA's mirror at 0 C at tt and at 1.08 V, and M2 at 85 C at ff_cold. The stage 2 tail keeps 10.4 mV at 1.08 V and 85 C.
+The least headroom margin is the lowest of the eleven headroom rows over both temperatures at each corner (so ss_cold and ss_hot, which differ only in temperature, share it): the OTA's mirror at 0 C at tt and at 1.08 V, and M2 at 85 C at ff_cold. The stage 1 tail keeps 9.5 mV at 1.08 V and 85 C, and the stage 2 tail 16 mV.
 
 The input noise is the output noise integrated from 1 kHz to 5 GHz, divided by the transimpedance at 100 MHz. The whole-band input noise is the output noise integrated from 1 kHz to the end of a sweep past 20 GHz (40 GHz here), divided by the same transimpedance, and it is the figure the datasheet's sensitivity will use, because the decision circuit sees the whole band.
 
-The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 6.46 GHz at tt, 5.35 GHz at ss_cold, 5.00 GHz at ss_hot and 7.81 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 10 to 12 %. Why the bandwidth row stays open is in `doc/attempts/bandwidth.md`, and the supply rejection's in `doc/attempts/supply_rejection.md`. Both drawn cells pass DRC and LVS. cgff_core takes 12,800 um2, most of it decoupling, and pa_stage1 930 um2.
+The dark sink row is a 3-sigma row whose limit binds its lower end, so it quotes the mean less 3 sigma (the upper ends are 405, 289, 300 and 558 uA).
 
-The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), giving pa_stage2's tail half its fingers (`pa2_tail_halved`, caught by the model's own transimpedance row), and returning one of pa_stage1's cross capacitors to the wrong output in its layout script (`pa1_cross_cap_swapped`, LVS).
+The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 7.37 GHz at tt, 6.15 GHz at ss_cold, 5.73 GHz at ss_hot and 8.96 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 9 to 10 %. The bandwidth row is met since the gain moved from the core's R1 to pa_stage2 and both cells were redrawn (`doc/attempts/bandwidth.md`). The supply rejection stays open (`doc/attempts/supply_rejection.md`). Both drawn cells pass DRC and LVS, and their scripts size every strap and via array for its current at ff_cold. cgff_core takes 13,250 um2, most of it decoupling, and pa_stage1 853 um2.
 
-The four-lane array (`cells/apptia_quad.sp`, `doc/quad.md`) places four lanes at a 250 um pitch, each with `pd_bias`, which decouples its photodiode's cathode to the lane's own ground. With three aggressor lanes at 1 mA and 400 uA peak-to-peak, the victim keeps 0 bit errors, an opening of 78.6 % at worst (ss_hot) and 14.4 ps of jitter at worst (ss_cold) on the schematics (`signoff run signoff/apptia_quad.toml`), and 60.4 % at ss_hot with the drawn cells extracted (`make quad-drawn`).
+The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), giving pa_stage2's tail half its fingers (`pa2_tail_halved`, caught by the model's own transimpedance row), and dropping one of pa_stage1's loads onto the other output's rail in its layout script (`pa1_load_to_outn`, LVS).
+
+The four-lane array (`cells/apptia_quad.sp`, `doc/quad.md`) places four lanes at a 250 um pitch, each with `pd_bias`, which decouples its photodiode's cathode to the lane's own ground. With three aggressor lanes at 1 mA and 400 uA peak-to-peak, the victim keeps 0 bit errors, an opening of 92.3 % at worst (ss_hot) and 12.9 ps of jitter at worst (ss_hot) on the schematics (`signoff run signoff/apptia_quad.toml`), and 88.9 % and 17.2 ps at ss_cold with the drawn cells extracted (`make quad-drawn`), where the ss_hot run gave no figure because its operating point needed ngspice's transient fallback.
 
 The behavioural model (`model/apptia.va`) takes its parameters from block simulations at each corner in the `model` bench, and `doc/architecture.md` gives its equations. The long runs on it (a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF) are in `doc/model_runs.md`, misses included. The datasheet is `doc/datasheet.md`, with the sensitivity from the whole-band noise.
 

@@ -1,6 +1,6 @@
 # apptia datasheet
 
-apptia is one receive lane of a short-reach parallel multimode optical link: a 10 Gb/s transimpedance amplifier for a PIN photodiode, on IHP SG13G2 with sg13_lv devices only, from one 1.2 V supply. It turns the photocurrent into a differential voltage of about 60 dBOhm for the limiting amplifier that follows, with 5 GHz of bandwidth at typical, cancels the average photocurrent up to 1 mA, and biases itself.
+apptia is one receive lane of a short-reach parallel multimode optical link: a 10 Gb/s transimpedance amplifier for a PIN photodiode, on IHP SG13G2 with sg13_lv devices only, from one 1.2 V supply. It turns the photocurrent into a differential voltage of about 60 dBOhm for the limiting amplifier that follows, with at least 5 GHz of bandwidth at every corner, cancels the average photocurrent up to 1 mA, and biases itself.
 
 The input is a common-gate feedforward core. M1 is the common-gate input device, M2 carries the input up to node x, and the booster M3 drives M1's gate from x, so the input impedance falls by 1 + |A2A3| while each of the three devices keeps about half a volt at 1.08 V. A quarter-scale replica gives the reference level, two resistive-load stages make the output differential, and a DC loop sinks the average photocurrent at the input.
 
@@ -20,21 +20,21 @@ The input is a common-gate feedforward core. M1 is the common-gate input device,
 
 | Block | Function | Power at tt (mW) |
 |---|---|---|
-| cgff_core | input stage, M4 as its current source, drawn | 3.06 |
-| cgff_replica | quarter-scale core, 5 MHz filtered reference | 0.77 |
-| pa_stage1 | first differential stage, with cross-coupled Cgd neutralisation, drawn | 2.07 |
-| pa_stage2 | second stage, drives the output load | 2.27 |
-| dc_loop | sense filters, folded-cascode OTA, 16.9 pF integrator, photocurrent sink | 0.002 |
+| cgff_core | input stage, M4 as its current source, drawn | 3.27 |
+| cgff_replica | quarter-scale core, 5 MHz filtered reference | 0.81 |
+| pa_stage1 | first differential stage, driven from one side, drawn | 1.52 |
+| pa_stage2 | second stage with cross-coupled Cgd neutralisation, most of the gain, drives the output load | 2.89 |
+| dc_loop | sense filters, folded-cascode OTA, 16.9 pF integrator, photocurrent sink | 0.0015 |
 | bias_gen | beta multiplier over rsil with start-up, every bias line | 0.41 |
 
-The power by block is from `signoff sim signoff/apptia_levels.toml power --corner tt` (schematic, operating point at 0.5 mA), 8.57 mW in all, which agrees with the eye bench's 8.58 mW taken from its transient.
+The power by block is from `signoff sim signoff/apptia_levels.toml power --corner tt` (schematic, operating point at 0.5 mA), 8.88 mW in all, which agrees with the eye bench's 8.89 mW taken from its transient.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | in | input | photodiode anode. The photocurrent flows into this pin. |
-| outp, outn | output | differential output. outp rises with the photocurrent. Drives one pa_stage1-like input. |
+| outp, outn | output | differential output. outp rises with the photocurrent. Drives one pa_stage1-like input with 25 fF cross capacitors. |
 | dcl_en | input | at vdd the DC cancellation loop is closed. At 0 it is open and the sink stands at 240 uA. |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
@@ -47,7 +47,7 @@ The power by block is from `signoff sim signoff/apptia_levels.toml power --corne
 | Temperature | 0 to 85 C |
 | Average photocurrent | 0 to 1 mA (the sink reaches 1 mA at ss, 85 C) |
 | Photodiode | 220 fF of depletion capacitance and 100 fF of pad, on the `in` pin |
-| Output load | one pa_stage1-like differential input on each output pair |
+| Output load | one pa_stage1-like differential input on each output pair, neutralised with 25 fF cross capacitors as a stage driven from both sides is |
 
 The characteristics below are held at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C). The slow corners take high-value resistors and capacitors, the fast corner low ones.
 
@@ -57,31 +57,31 @@ Every figure is at 0.5 mA of average photocurrent with the DC loop closed. Unles
 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Transimpedance at 100 MHz (dBOhm) | at least 57 | 60.7 | 59.5 | 58.4 | 62.2 | extracted, `ac` |
-| -3 dB bandwidth (GHz) | at least 5 | 5.76 | 4.75 | 4.42 | 7.03 | extracted, `ac` (missed at the slow corners) |
-| -3 dB bandwidth (GHz) | | 6.46 | 5.35 | 5.00 | 7.81 | schematic, `ac --schematic` |
-| Peaking (dB) | at most 1.5 | 0.85 | 0.68 | 0.54 | 1.32 | extracted, `ac` |
-| Low cutoff (MHz) | at most 1 | 0.17 | 0.12 | 0.07 | 0.32 | extracted, `ac` |
-| Input noise, 1 kHz to 5 GHz (uA rms) | at most 3 | 2.46 | 2.21 | 2.41 | 2.50 | extracted, `noise` |
-| Input noise, whole band (uA rms) | | 2.97 | 2.45 | 2.66 | 3.38 | extracted, `noise` |
-| PRBS7 eye opening (%) | at least 60 | 92.5 | 71.0 | 62.4 | 97.6 | extracted, `eye` |
-| Peak-to-peak jitter (ps) | at most 20 | 11.6 | 17.2 | 15.4 | 4.3 | extracted, `eye` |
+| Transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.2 | extracted, `ac` |
+| -3 dB bandwidth (GHz) | at least 5 | 6.69 | 5.59 | 5.17 | 8.15 | extracted, `ac` |
+| -3 dB bandwidth (GHz) | | 7.37 | 6.15 | 5.73 | 8.96 | schematic, `ac --schematic` |
+| Peaking (dB) | at most 1.5 | 0.84 | 0.73 | 0.57 | 1.28 | extracted, `ac` |
+| Low cutoff (MHz) | at most 1 | 0.16 | 0.11 | 0.06 | 0.30 | extracted, `ac` |
+| Input noise, 1 kHz to 5 GHz (uA rms) | at most 3 | 2.64 | 2.49 | 2.74 | 2.59 | extracted, `noise` |
+| Input noise, whole band (uA rms) | | 3.56 | 2.98 | 3.22 | 3.97 | extracted, `noise` |
+| PRBS7 eye opening (%) | at least 60 | 93.1 | 90.7 | 84.2 | 94.8 | extracted, `eye` |
+| Peak-to-peak jitter (ps) | at most 20 | 5.8 | 16.8 | 16.4 | 1.7 | extracted, `eye` |
 | Bit errors, 246 judged bits | 0 | 0 | 0 | 0 | 0 | extracted, `eye` |
-| Power (mW) | at most 9.5 at tt | 8.58 | 5.32 | 5.77 | 12.8 | extracted, `eye` at tt; schematic, `power` elsewhere |
-| Booster loop phase margin (deg) | at least 50 | 63.8 | 72.9 | 82.7 | 56.1 | extracted, `loop` |
-| Replica booster phase margin (deg) | at least 50 | 60.5 | 68.8 | 77.6 | 52.8 | extracted, `loop` |
-| DC loop phase margin (deg) | at least 50 | 84.1 | 85.8 | 87.1 | 79.9 | extracted, `dcloop` |
+| Power (mW) | at most 9.5 at tt | 8.89 | 5.51 | 5.98 | 13.3 | extracted, `eye` |
+| Booster loop phase margin (deg) | at least 50 | 60.5 | 70.4 | 80.7 | 52.2 | extracted, `loop` |
+| Replica booster phase margin (deg) | at least 50 | 62.7 | 71.6 | 80.7 | 54.6 | extracted, `loop` |
+| DC loop phase margin (deg) | at least 50 | 84.6 | 86.2 | 87.3 | 80.7 | extracted, `dcloop` |
 | Bias start-up time (us) | at most 2 | 0.14 | 0.27 | 0.23 | 0.08 | extracted, `startup` |
-| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.67 | 0.51 | 0.51 | 1.10 | extracted, `psrr` (missed) |
-| Output offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | 5.4 | | | | extracted, `offset`, 30 samples |
-| Output offset, loop closed, dark (mV, 3 sigma) | within 10 | 5.3 | | | | extracted, `offset`, 30 samples |
-| Model bandwidth against the lane (%) | at most 10 | 1.7 | 0.5 | 2.0 | 3.3 | model against extracted, `model` |
+| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 1.07 | 0.81 | 0.75 | 1.52 | extracted, `psrr` (missed) |
+| Output offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -4.2 to 5.1 | | | | extracted, `offset`, 30 samples |
+| Output offset, loop closed, dark (mV, 3 sigma) | within 10 | -4.2 to 5.0 | | | | extracted, `offset`, 30 samples |
+| Model bandwidth against the lane (%) | at most 10 | 1.6 | 1.4 | 0.8 | 1.7 | model against extracted, `model` |
 
 The noise rows integrate the output noise of `.noise` and divide it by the transimpedance at 100 MHz. The 5 GHz figure is the specification's row. The whole-band figure runs to the end of a sweep past 20 GHz, because the decision circuit sees the whole band, and it sets the sensitivity below.
 
 The eye is two PRBS7 periods at 10 Gb/s (0.45 and 0.55 mA, 30 ps edges) from the operating point. The opening is the lowest 1 less the highest 0 at the best phase, over the swing of bits with equal neighbours, and the jitter is the spread of the zero crossings.
 
-The bandwidth row stays open at ss_cold and ss_hot. Three attempts on it are recorded in `doc/attempts/bandwidth.md`, and those on supply rejection in `doc/attempts/supply_rejection.md`.
+The attempts on bandwidth are recorded in `doc/attempts/bandwidth.md`. Supply rejection stays open, with its attempts in `doc/attempts/supply_rejection.md`.
 
 ## Sensitivity
 
@@ -93,12 +93,12 @@ We take the whole-band noise of the `noise` bench (extracted, `signoff run signo
 
 | Corner | Whole-band noise (uA rms) | OMA (uW) | OMA (dBm) | Average power at 6 dB (uW) | Average power (dBm) |
 |---|---|---|---|---|---|
-| tt | 2.97 | 83.2 | -10.8 | 69.5 | -11.6 |
-| ss_cold | 2.45 | 68.6 | -11.6 | 57.3 | -12.4 |
-| ss_hot | 2.66 | 74.5 | -11.3 | 62.2 | -12.1 |
-| ff_cold | 3.38 | 94.6 | -10.2 | 79.1 | -11.0 |
+| tt | 3.56 | 99.7 | -10.0 | 83.3 | -10.8 |
+| ss_cold | 2.98 | 83.3 | -10.8 | 69.6 | -11.6 |
+| ss_hot | 3.22 | 90.3 | -10.4 | 75.4 | -11.2 |
+| ff_cold | 3.97 | 111.2 | -9.5 | 92.9 | -10.3 |
 
-These figures hold the lane's own noise only. The limiting amplifier's noise and the eye closure from the lane's own response (opening 62 % at ss_hot) both add to the power a link needs.
+These figures hold the lane's own noise only. The limiting amplifier's noise and the eye closure from the lane's own response (opening 84 % at ss_hot) both add to the power a link needs.
 
 ## Application
 
@@ -111,15 +111,17 @@ The photodiode's anode goes to `in`. Its cathode must return to the same lane's 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | Victim bit errors | 0 | 0 | 0 | 0 | 0 | schematic, `crosstalk_eye` |
-| Victim eye opening (%) | at least 60 | 97.6 | 84.0 | 78.6 | 97.3 | schematic, `crosstalk_eye` |
-| Victim jitter (ps) | at most 20 | 8.1 | 14.4 | 13.7 | 2.8 | schematic, `crosstalk_eye` |
-| Victim eye opening (%) | at least 60 | 91.4 | 68.7 | 60.4 | 97.3 | extracted, `make quad-drawn` |
-| Largest coupling under the victim's transimpedance (dB) | | 63.7 | 60.9 | 59.4 | 64.6 | schematic, `crosstalk_ac` |
-| Power of four lanes (mW) | | 37.8 | 24.7 | 26.4 | 54.8 | schematic, `crosstalk_eye` |
+| Victim eye opening (%) | at least 60 | 92.9 | 94.1 | 92.3 | 96.2 | schematic, `crosstalk_eye` |
+| Victim jitter (ps) | at most 20 | 3.9 | 12.1 | 12.9 | 2.7 | schematic, `crosstalk_eye` |
+| Victim eye opening (%) | at least 60 | 93.1 | 88.9 | no figure | 94.2 | extracted, `make quad-drawn` |
+| Largest coupling under the victim's transimpedance (dB) | | 54.1 | 51.9 | 50.6 | 57.2 | schematic, `crosstalk_ac` |
+| Power of four lanes (mW) | | 39.0 | 25.4 | 27.2 | 56.6 | schematic, `crosstalk_eye` |
+
+The extracted array at ss_hot gave no figure, because its operating point converged only by ngspice's transient fallback (`doc/quad.md`).
 
 ## Behavioural model
 
-`model/apptia.va` is the lane's small-signal equations, compiled with OpenVAF, with its parameters taken from block simulations at each corner by the `model` bench (`doc/architecture.md`, section Behavioural model). Its bandwidth agrees with the extracted lane within 3.3 % at every corner, its peaking within 0.26 dB and its low cutoff within 2 %. The long runs on it, a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF, are in `doc/model_runs.md`, misses included.
+`model/apptia.va` is the lane's small-signal equations, compiled with OpenVAF, with its parameters taken from block simulations at each corner by the `model` bench (`doc/architecture.md`, section Behavioural model). Its bandwidth agrees with the extracted lane within 1.7 % at every corner, its peaking within 0.22 dB and its low cutoff within 2.5 %. The long runs on it, a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF, are in `doc/model_runs.md`, misses included.
 
 ## Plots
 

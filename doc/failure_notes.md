@@ -198,3 +198,31 @@ The first fits ran over 1 to 10 GHz. Above the lane's band the vo node and stage
 
 The first zero-and-pole-pair fit of stage 2 found a negative s^2 coefficient at ss_cold and ss_hot, where the stage is close to one pole, and the bench stopped there ("stage 2 shows no stable pole pair"). Each section is now written with time constants, 1 + s t1 + s^2 t2^2, and a fit whose s^2 term comes out negative is refitted with t2 = 0, a single pole with its zero. The Verilog-A section takes t2 = 0 without a special case.
 
+
+## Cross capacitors on a stage driven from one side
+
+pa_stage1 carried 25 fF cross capacitors, and its comment said they cancelled the pair's Miller capacitance and that the lane lost 0.6 GHz without them. That holds for a stage driven from both sides, as the next-stage copy is. In the lane, inn sits on the replica's filtered level, so the capacitor from inp to outp sees almost no swing across it and the one from inn only loads outn. The 0.6 GHz came from removing them from the next-stage copy as well. Removing them from the lane's stage 1 alone raised the schematic lane from 5.00 to 5.24 GHz at ss_hot, and removing them from both lowered it to 4.70 GHz (`signoff sim signoff/apptia.toml ac --schematic`). Stage 1 now has none, and the next-stage copy in `benches/lane_load.sp` carries its own.
+
+## Dark sink squeezed by a lower R1
+
+With R1 15 % lower and M4 at 56 units (four replicas' worth), the dark sink kept 8.5 uA at ss, 0 C (mean less 3 sigma of 30 samples, `signoff sim signoff/apptia.toml offset --schematic`), against 41 uA before. A lower R1 turns the same output offset into more input current, so the sink's spread grew. M4 went back to 54 units, which lifts the sink's mean by about 40 uA, and the row reads 49 uA.
+
+## Shorted dummies carried the tail's diffusion twice
+
+pa_stage1's pair had a shorted transistor at each end as its dummy, every terminal on the tail. The extraction handed each dummy the tail node's whole diffusion a second time (58 um2 and 740 um in the first drawing), and the simulation added it to the tail. The dummies are now poly lines on field oxide tied to the pair's taps, and the tail's extracted capacitance fell from 71.5 to 54.5 fF (`signoff run signoff/pa_stage1.toml`).
+
+## Stage 1 rails on their pin layers
+
+The redrawn pa_stage1 first ran each signal rail on its pin layer (Metal3 or Metal5), which took a via stack at every drain and gate contact. The stack pads added more capacitance than the higher metal saved. The rails now run in Metal2 and climb to the pin layer once, at their end, which gained 0.04 GHz in `pa1_block`. Output rails moved to 0.9 um from the active raised the coupling from each output to its input to about 1.1 fF, so they stay at 1.25 um.
+
+## Guard ring against the core's gate straps
+
+With the ptap ring 1 um from the gate straps of M1 to M3, g1 and x picked up about 1 fF each. The ring now keeps 2 um, which gave back 0.4 % in `core_block`.
+
+## Shortened drain metal under the minimum enclosure
+
+cgff_core's drain strips were cut back to the end that meets their bar, to keep them from facing the source strips along every finger. The first cut left 0.02 to 0.04 um of Metal1 beyond the last contact, which DRC flags (M1.c1). The strips now end 0.05 um past it. The diffusion beyond the contacts drops an estimated 1 to 4 mV at ff_cold, which the capacitance-only extraction does not simulate, against margins of 25 mV and more on those devices. M2 keeps every drain contact, because its margin is 9 mV at ff, 85 C.
+
+## Model peaking with the vo section fitted to the impedance
+
+After the gain moved to stage 2, the model peaked 0.61 dB over the lane at tt and 0.72 dB at ff_cold (row `model_peaking`, `signoff run signoff/apptia.toml`). M1's drain current falls slightly in magnitude toward 4 GHz, where gm1 + s C1 rises, and the error added up with those of A2 and A3 near the lane's peak. The vo section is now fitted to vo per unit of the modelled drive, so it takes up that part of M1's current, and the peaking error is 0.24 dB at worst.

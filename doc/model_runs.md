@@ -12,10 +12,10 @@ The PRBS7 columns are the model's own run of the lane's eye bench pattern, for c
 
 | Corner | Opening (%) | Jitter (ps) | Bit errors | Swing (mV) | PRBS7 opening (%) | PRBS7 jitter (ps) | PRBS7 swing (mV) | Misses |
 |---|---|---|---|---|---|---|---|---|
-| tt | 89.9 | 15.8 | 0 | 110.4 | 91.4 | 14.2 | 110.5 | none |
-| ss_cold | 69.2 | 20.3 | 0 | 98.4 | 70.2 | 19.0 | 98.7 | jitter over 20 ps |
-| ss_hot | 59.7 | 15.8 | 0 | 85.9 | 60.5 | 14.9 | 86.1 | opening under 60 % |
-| ff_cold | 89.2 | 8.0 | 0 | 124.7 | 92.2 | 5.9 | 124.3 | none |
+| tt | 87.3 | 8.5 | 0 | 94.0 | 89.1 | 7.1 | 93.6 | none |
+| ss_cold | 89.0 | 20.4 | 0 | 85.6 | 90.1 | 19.2 | 85.6 | jitter over 20 ps |
+| ss_hot | 82.0 | 18.4 | 0 | 75.5 | 82.8 | 17.6 | 75.5 | none |
+| ff_cold | 87.1 | 4.9 | 0 | 109.7 | 90.6 | 3.1 | 109.1 | none |
 
 ## Model against transistors at the ends of the sweep
 
@@ -23,14 +23,14 @@ The lane's ac on transistors (cgff_core and pa_stage1 extracted, with the netlis
 
 | Corner | Photodiode (fF) | Lane bandwidth (GHz) | Model bandwidth (GHz) | Error (%) | Lane peaking (dB) | Model peaking (dB) |
 |---|---|---|---|---|---|---|
-| tt | 200 | 5.76 | 5.88 | 1.9 | 0.85 | 1.04 |
-| tt | 500 | 5.44 | 5.48 | 0.8 | 1.18 | 1.59 |
-| ss_cold | 200 | 4.76 | 4.78 | 0.6 | 0.68 | 0.63 |
-| ss_cold | 500 | 4.49 | 4.49 | 0.2 | 0.96 | 0.99 |
-| ss_hot | 200 | 4.43 | 4.34 | 2.0 | 0.54 | 0.29 |
-| ss_hot | 500 | 4.11 | 4.06 | 1.3 | 0.59 | 0.42 |
-| ff_cold | 200 | 7.03 | 7.29 | 3.7 | 1.32 | 1.41 |
-| ff_cold | 500 | 6.71 | 6.76 | 0.6 | 1.36 | 2.21 |
+| tt | 200 | 6.72 | 6.62 | 1.6 | 0.84 | 0.87 |
+| tt | 500 | 6.18 | 6.06 | 1.9 | 1.34 | 1.56 |
+| ss_cold | 200 | 5.63 | 5.55 | 1.4 | 0.69 | 0.73 |
+| ss_cold | 500 | 5.12 | 5.08 | 0.8 | 1.15 | 1.21 |
+| ss_hot | 200 | 5.19 | 5.15 | 0.8 | 0.57 | 0.32 |
+| ss_hot | 500 | 4.70 | 4.67 | 0.6 | 0.65 | 0.64 |
+| ff_cold | 200 | 8.18 | 8.05 | 1.5 | 1.28 | 1.04 |
+| ff_cold | 500 | 7.55 | 7.36 | 2.6 | 1.41 | 2.04 |
 
 ## Photodiode capacitance
 
@@ -38,31 +38,31 @@ Depletion capacitance from 200 to 500 fF in 50 fF steps, with the 100 fF pad. Tr
 
 | Corner | Photodiode (fF) | Zt (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Opening (%) | Jitter (ps) | Misses |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 60.72 | 5.88 | 1.04 | 91.9 | 13.5 | none |
-| tt | 250 | 60.72 | 5.83 | 1.14 | 91.1 | 15.4 | none |
-| tt | 300 | 60.72 | 5.77 | 1.25 | 89.8 | 17.6 | none |
-| tt | 350 | 60.72 | 5.71 | 1.35 | 89.2 | 19.7 | none |
-| tt | 400 | 60.72 | 5.65 | 1.44 | 87.5 | 21.7 | jitter over 20 ps |
-| tt | 450 | 60.72 | 5.57 | 1.52 | 85.0 | 23.4 | jitter over 20 ps, peaking over 1.5 dB |
-| tt | 500 | 60.72 | 5.48 | 1.59 | 82.3 | 24.7 | jitter over 20 ps, peaking over 1.5 dB |
-| ss_cold | 200 | 59.48 | 4.78 | 0.63 | 71.8 | 18.4 | bandwidth under 5 GHz |
-| ss_cold | 250 | 59.48 | 4.74 | 0.70 | 68.3 | 19.8 | bandwidth under 5 GHz |
-| ss_cold | 300 | 59.48 | 4.70 | 0.77 | 65.9 | 20.9 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_cold | 350 | 59.48 | 4.65 | 0.83 | 62.6 | 21.8 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_cold | 400 | 59.48 | 4.59 | 0.89 | 59.3 | 22.7 | opening under 60 %, jitter over 20 ps, bandwidth under 5 GHz |
-| ss_cold | 450 | 59.48 | 4.54 | 0.94 | 56.8 | 23.5 | opening under 60 %, jitter over 20 ps, bandwidth under 5 GHz |
-| ss_cold | 500 | 59.48 | 4.49 | 0.99 | 53.8 | 24.2 | opening under 60 %, jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 200 | 58.36 | 4.34 | 0.29 | 61.4 | 14.5 | bandwidth under 5 GHz |
-| ss_hot | 250 | 58.36 | 4.30 | 0.29 | 58.8 | 15.4 | opening under 60 %, bandwidth under 5 GHz |
-| ss_hot | 300 | 58.36 | 4.26 | 0.31 | 55.8 | 16.2 | opening under 60 %, bandwidth under 5 GHz |
-| ss_hot | 350 | 58.36 | 4.21 | 0.34 | 53.0 | 16.9 | opening under 60 %, bandwidth under 5 GHz |
-| ss_hot | 400 | 58.36 | 4.16 | 0.37 | 50.1 | 18.2 | opening under 60 %, bandwidth under 5 GHz |
-| ss_hot | 450 | 58.36 | 4.11 | 0.40 | 47.4 | 19.3 | opening under 60 %, bandwidth under 5 GHz |
-| ss_hot | 500 | 58.36 | 4.06 | 0.42 | 44.6 | 20.3 | opening under 60 %, jitter over 20 ps, bandwidth under 5 GHz |
-| ff_cold | 200 | 62.21 | 7.29 | 1.41 | 92.5 | 5.6 | none |
-| ff_cold | 250 | 62.21 | 7.22 | 1.56 | 91.3 | 6.4 | peaking over 1.5 dB |
-| ff_cold | 300 | 62.21 | 7.15 | 1.71 | 90.0 | 7.1 | peaking over 1.5 dB |
-| ff_cold | 350 | 62.21 | 7.05 | 1.86 | 89.6 | 7.8 | peaking over 1.5 dB |
-| ff_cold | 400 | 62.21 | 6.94 | 1.99 | 89.0 | 8.7 | peaking over 1.5 dB |
-| ff_cold | 450 | 62.21 | 6.85 | 2.11 | 88.7 | 9.9 | peaking over 1.5 dB |
-| ff_cold | 500 | 62.21 | 6.76 | 2.21 | 88.7 | 11.0 | peaking over 1.5 dB |
+| tt | 200 | 59.75 | 6.62 | 0.87 | 89.7 | 6.6 | none |
+| tt | 250 | 59.75 | 6.54 | 1.04 | 89.2 | 7.9 | none |
+| tt | 300 | 59.75 | 6.45 | 1.19 | 89.1 | 9.3 | none |
+| tt | 350 | 59.75 | 6.37 | 1.32 | 88.9 | 11.1 | none |
+| tt | 400 | 59.75 | 6.27 | 1.44 | 90.1 | 13.2 | none |
+| tt | 450 | 59.75 | 6.16 | 1.53 | 91.7 | 15.5 | peaking over 1.5 dB |
+| tt | 500 | 59.75 | 6.06 | 1.56 | 93.6 | 17.9 | peaking over 1.5 dB |
+| ss_cold | 200 | 58.56 | 5.55 | 0.73 | 90.6 | 18.3 | none |
+| ss_cold | 250 | 58.56 | 5.46 | 0.85 | 88.5 | 20.5 | jitter over 20 ps |
+| ss_cold | 300 | 58.56 | 5.38 | 0.95 | 85.2 | 22.4 | jitter over 20 ps |
+| ss_cold | 350 | 58.56 | 5.30 | 1.05 | 81.9 | 23.8 | jitter over 20 ps |
+| ss_cold | 400 | 58.56 | 5.22 | 1.13 | 78.4 | 24.8 | jitter over 20 ps |
+| ss_cold | 450 | 58.56 | 5.15 | 1.19 | 75.2 | 25.4 | jitter over 20 ps |
+| ss_cold | 500 | 58.56 | 5.08 | 1.21 | 72.0 | 25.9 | jitter over 20 ps |
+| ss_hot | 200 | 57.45 | 5.15 | 0.32 | 84.2 | 17.0 | none |
+| ss_hot | 250 | 57.45 | 5.09 | 0.40 | 81.0 | 18.4 | none |
+| ss_hot | 300 | 57.45 | 5.02 | 0.46 | 77.6 | 19.4 | none |
+| ss_hot | 350 | 57.45 | 4.92 | 0.52 | 74.8 | 20.2 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 400 | 57.45 | 4.83 | 0.57 | 71.8 | 20.6 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 450 | 57.45 | 4.75 | 0.61 | 68.5 | 20.9 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 500 | 57.45 | 4.67 | 0.64 | 65.2 | 21.1 | jitter over 20 ps, bandwidth under 5 GHz |
+| ff_cold | 200 | 61.18 | 8.05 | 1.04 | 91.2 | 3.1 | none |
+| ff_cold | 250 | 61.18 | 7.94 | 1.26 | 89.7 | 3.2 | none |
+| ff_cold | 300 | 61.18 | 7.80 | 1.46 | 88.6 | 3.3 | none |
+| ff_cold | 350 | 61.18 | 7.67 | 1.64 | 87.6 | 3.7 | peaking over 1.5 dB |
+| ff_cold | 400 | 61.18 | 7.56 | 1.80 | 84.9 | 4.0 | peaking over 1.5 dB |
+| ff_cold | 450 | 61.18 | 7.45 | 1.93 | 83.8 | 4.8 | peaking over 1.5 dB |
+| ff_cold | 500 | 61.18 | 7.36 | 2.04 | 83.1 | 5.5 | peaking over 1.5 dB |

@@ -47,21 +47,23 @@ Every figure below is from `signoff sim signoff/apptia_quad.toml BENCH --corner 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | Bit errors, lane 2 | 0 | 0 | 0 | 0 | 0 | schematic |
-| Eye opening, lane 2 (%) | at least 60 | 97.6 | 84.0 | 78.6 | 97.3 | schematic |
-| Jitter, lane 2 (ps) | at most 20 | 8.1 | 14.4 | 13.7 | 2.8 | schematic |
-| Ground bounce of lane 2 against the board (mV pp) | printed | 12.6 | 7.3 | 4.8 | 21.7 | schematic |
-| Supply across lane 2 (mV pp) | printed | 1.5 | 1.5 | 1.5 | 1.8 | schematic |
-| Power of the four lanes (mW) | printed | 37.8 | 24.7 | 26.4 | 54.8 | schematic |
-| Largest coupling to lane 2 (dBOhm) | printed | -3.3 | -1.8 | -1.4 | -2.7 | schematic |
-| Its frequency (GHz) | printed | 0.50 | 0.48 | 0.46 | 7.2 | schematic |
-| Its ratio to lane 2's transimpedance (dB) | printed | -63.7 | -60.9 | -59.4 | -64.6 | schematic |
-| Lane 2's transimpedance at 100 MHz (dBOhm) | printed | 60.4 | 59.1 | 58.0 | 61.9 | schematic |
-| Bit errors, lane 2 | 0 | 0 | 0 | 0 | 0 | extracted |
-| Eye opening, lane 2 (%) | at least 60 | 91.4 | 68.7 | 60.4 | 97.3 | extracted |
-| Jitter, lane 2 (ps) | at most 20 | 11.9 | 17.0 | 15.2 | 4.8 | extracted |
-| Ratio of the largest coupling to lane 2's transimpedance (dB) | printed | -66.3 | -63.1 | -61.3 | -66.6 | extracted |
+| Eye opening, lane 2 (%) | at least 60 | 92.9 | 94.1 | 92.3 | 96.2 | schematic |
+| Jitter, lane 2 (ps) | at most 20 | 3.9 | 12.1 | 12.9 | 2.7 | schematic |
+| Ground bounce of lane 2 against the board (mV pp) | printed | 14.2 | 9.1 | 6.0 | 20.9 | schematic |
+| Supply across lane 2 (mV pp) | printed | 2.9 | 2.8 | 2.8 | 3.2 | schematic |
+| Power of the four lanes (mW) | printed | 39.0 | 25.4 | 27.2 | 56.6 | schematic |
+| Largest coupling to lane 2 (dBOhm) | printed | 5.3 | 6.3 | 6.4 | 3.6 | schematic |
+| Its frequency (GHz) | printed | 0.50 | 0.46 | 0.46 | 0.55 | schematic |
+| Its ratio to lane 2's transimpedance (dB) | printed | -54.1 | -51.9 | -50.6 | -57.2 | schematic |
+| Lane 2's transimpedance at 100 MHz (dBOhm) | printed | 59.4 | 58.2 | 57.1 | 60.8 | schematic |
+| Bit errors, lane 2 | 0 | 0 | 0 | no figure | 0 | extracted |
+| Eye opening, lane 2 (%) | at least 60 | 93.1 | 88.9 | no figure | 94.2 | extracted |
+| Jitter, lane 2 (ps) | at most 20 | 6.9 | 17.2 | no figure | 2.1 | extracted |
+| Ratio of the largest coupling to lane 2's transimpedance (dB) | printed | -55.4 | -53.0 | -51.5 | -59.0 | extracted |
 
-For comparison, the single lane (`signoff sim signoff/apptia.toml eye --corner C`) opens 92.5, 71.0, 62.4 and 97.6 % extracted, and 97.7, 85.8, 80.4 and 97.5 % on its schematics, with 11.6, 17.2, 15.4 and 4.3 ps and 7.5, 14.4, 13.7 and 2.4 ps of jitter. The aggressors cost the victim 0.1 to 1.8 points of opening on the schematics and 0.3 to 2.3 points extracted. At ss_hot, extracted, the victim keeps 60.4 % against the row's 60, so that corner has almost no margin, and that margin is the single lane's own (62.4 %): the array adds 2 points to a lane whose bandwidth row is already open at the slow corners. The supply reaches lane 2 about 25 mV low (1.175 V across it at tt), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
+The extracted eye at ss_hot gave no figure: its operating point converged only by ngspice's transient fallback, so the post refused the run (`make quad-drawn`). It is listed in `signoff/pending` as `quad_drawn_ss_hot`. For comparison, the single lane (`signoff run signoff/apptia.toml`) opens 93.1, 90.7, 84.2 and 94.8 % extracted, with 5.8, 16.8, 16.4 and 1.7 ps of jitter. The aggressors cost the victim at most 1.8 points of opening extracted, and 0.4 ps of jitter at ss_cold. The supply reaches lane 2 about 25 mV low (1.175 V across it at tt), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
+
+Since the gain moved from the core's R1 to pa_stage2, the coupling near 0.5 MHz is about 9 dB higher against the victim's own transimpedance than before (-50.6 dB at ss_hot on the schematics, against -59.4 dB), still far under the victim's signal: three aggressors of 400 uA pp in the worst alignment move its output by at most 3 x 0.4 mA x 2.1 ohm = 2.5 mV, about 3 % of its 71 mV swing at ss_hot.
 
 Most of the remaining coupling peaks near 0.5 MHz, below the victim's band, where the DC loops and the 80 MHz pd_bias corner let some photocurrent return through the supply. The three aggressors couple within 0.4 dB of each other.
 

@@ -1,13 +1,15 @@
 # bandwidth: -3 dB bandwidth of at least 5 GHz, core extracted, at the worst corner
 
-The row is missed at both slow corners. Every figure below comes from `signoff sim signoff/apptia.toml ac --corner C`, on the schematic with estimated wire loads unless it says extracted (cgff_core and pa_stage1 drawn, capacitance extracted).
+The row is met since attempt 5, with 5.17 GHz at ss_hot. Every figure below comes from `signoff sim signoff/apptia.toml ac --corner C`, on the schematic with estimated wire loads unless it says extracted (cgff_core and pa_stage1 drawn, capacitance extracted). The rows of attempts 4 and 5 at all four corners are from `signoff run signoff/apptia.toml`.
 
 | Attempt | ss_cold | ss_hot | tt | ff_cold | Transimpedance, worst |
 |---|---|---|---|---|---|
 | 1. First lane | 4.56 | 4.72 | 6.28 | 7.8 | 58.7 dBOhm (ss_hot) |
 | 2. Bias-set booster, headroom closed | 4.40 | 4.49 | 5.32 | 6.12 | 59.5 dBOhm (ss_cold) |
 | 3. Temperature-flat bias, denser post-amplifier | 5.09 | 4.71 | 6.14 | 7.42 | 58.5 dBOhm (ss_hot) |
-| 3, extracted, as signed off | 4.75 | 4.42 | 5.76 | 7.03 | 58.4 dBOhm (ss_hot) |
+| 3, extracted | 4.75 | 4.42 | 5.76 | 7.03 | 58.4 dBOhm (ss_hot) |
+| 4. Gain moved from R1 to stage 2, stage 1 without cross capacitors | 6.15 | 5.73 | 7.37 | 8.96 | 57.5 dBOhm (ss_hot) |
+| 5. Attempt 4 with both cells redrawn, extracted | 5.59 | 5.17 | 6.69 | 8.15 | 57.4 dBOhm (ss_hot) |
 
 ## Attempt 1: first lane
 
@@ -21,6 +23,29 @@ The level generator put `in` near 0.23 V at 1.08 V, which gave R3 0.2 V and M3 0
 
 The beta multiplier's resistor became rsil, whose temperature coefficient cancels that of Vt, so the drops stopped growing toward 85 C. That moved 40 mV of headroom to ss_hot, which let the pairs run at 40 uA/um (gm/ID near 7.5) and the tails 20 % higher with 17 % lower stage 1 loads. The probe of the lane at ss_hot (`ac` with the nodes saved) gives the core's output 5.6 GHz, stage 1 7.4 GHz and stage 2 6.3 GHz, so no single block sets the figure. Drawing cgff_core and pa_stage1 cost another 8 to 12 %, much of it in the per-finger device model of the extracted netlist and the coupling between the kit's source and drain strips. The signed-off figures come from `signoff run signoff/apptia.toml`, after the stage 1 loads went to 2.25 um and the tails to 8 um fingers (on the schematics, without wire loads on the drawn cells: 5.35, 5.00, 6.46 and 7.81 GHz).
 
-## Why the row is out of reach with this topology
+## Attempt 4: gain placement and stage 1's neutralisation
 
-At 1.08 V each resistive-load stage must fit its load drop, its pair's Vgs and its tail's Vdsat (0.12 to 0.15 V) under the level in front of it, and the core's output must leave the same room under vdd. A stage's gain is gm/ID times its drop, and its bandwidth is bounded by the pair's fT over that gain. With 57 dBOhm to keep at the slow corners, the pairs cannot run above about 40 uA/um (fT near 38 GHz at ss) and the lane settles near 4.7 GHz at ss_hot on the schematic. More current does not help at a fixed density, because every capacitance grows with the width. The remedies left are outside the specification's topology (a third gain stage, inductive peaking) or outside its supply range.
+Attempt 3 took the stages' loads as the lever and found 0.05 to 0.07 GHz for each 10 % of load given up. The core's R1 is the better lever: vo carries M1's drain, stage 1's input and R1's own body, and R1 10 % lower bought 0.19 GHz at ss_hot for 0.84 dB. The steps below, each on the one before, are at ss_hot on the schematic.
+
+| Step | Bandwidth (GHz) | Transimpedance (dBOhm) |
+|---|---|---|
+| attempt 3 as it stood | 5.00 | 58.37 |
+| stage 1's cross capacitors removed, the next-stage copy keeping its own | 5.24 | 58.31 |
+| the same, with the next-stage copy also without them | 4.70 | 58.31 |
+| R1 15 % lower in the core and the replica | 5.47 | 57.06 |
+| M4 eight units more (I1 up a sixth), M1 in 18 fingers, R2 10 % lower, stage 2 loads 8 % higher, replica dummy halved | 5.52 | 57.54 |
+| stage 1 at three quarters of its width and current, its loads a third higher | 5.75 | 57.41 |
+| stage 2 at five quarters of its current, its loads a fifth lower | 5.76 | 57.52 |
+| M4 back to 54 units, R2 at 1.1 kohm | 5.73 | 57.45 |
+
+Stage 1 is driven from one side, so its cross capacitors only loaded vo and outn (`doc/failure_notes.md`). The next-stage copy is driven from both sides and keeps them in `benches/lane_load.sp`. More I1 at the same vo level raised gm1, which let R1 fall without the input's impedance rising, but the booster margin at ff_cold fell to 49.3 deg on the schematic. R2 at 1.1 kohm gave back 2 deg for 0.03 GHz. M4 went from 56 to 54 units because the dark sink fell to 8.5 uA (mean less 3 sigma at ss_cold), and a smaller stage 1 lightened vo. Half of stage 1 peaked the lane 2.4 dB at tt, so it stops at three quarters. Over the whole attempt the input noise at ss_hot rose from 2.47 to 2.78 uA on the schematic (`noise --schematic`), the post-amplifier's part of it from 1.01 to 1.25 uA.
+
+## Attempt 5: both cells redrawn
+
+The first drawings cost 11.7 % at ss_hot. The redrawn cells are sized for each branch's current at ff_cold and draw less metal on in, vo, x and the stage 1 outputs (`doc/architecture.md` gives the capacitance by net). On the same schematic (5.73 GHz at ss_hot), pa_stage1 drawn alone gives 5.48 GHz, cgff_core drawn alone 5.34 GHz and both 5.17 GHz, so the drawings now cost 9.8 %. What remains is mostly the kit's own source and drain strips, M4's diffusion on `in`, and the extracted netlist's device for every finger.
+
+Stage 2's cross capacitors at 35 fF instead of 32 fF reached 5.20 GHz at ss_hot, but peaked the lane 2.5 dB at ff, 0 C, 1.32 V with high-value passives (`make crossings`) and added 1.5 ps of jitter at ss_cold, so they stay at 32 fF.
+
+## Why the earlier analysis stopped short
+
+Attempt 3 concluded that resistive-load stages at 1.08 V stop near 4.7 GHz on the schematic. That held for gain spread evenly, with stage 1 neutralised for a drive it does not have. With stage 1 small, stage 2 carrying the gain at a low load, and more current in M1 in place of R1, the same topology at the same supply reaches 5.73 GHz on the schematic.

@@ -12,3 +12,7 @@ A row of the project's own, from 1 MHz to 10 GHz with the loop closed at 0.5 mA.
 Attempt 2 stands, and `signoff run signoff/apptia.toml` gives 0.67 V/V at tt, 0.51 at ss_cold and ss_hot and 1.10 at ff_cold after the last changes to the post-amplifier. A capacitor from ref to ground to reach the same 0.93 made it worse (2.3 V/V at tt), because the 3.9 pF filter then loaded the tracking node. The divider of attempt 3 was aimed at the 0.24 V/V that attempt 2 leaves between 100 and 300 MHz, but it drew 0.27 mA and left the peak at 5 to 6 GHz where it was, so it was taken out.
 
 The peak near 6 GHz comes from the core's output node, whose supply response is shaped by M1's drain, the booster loop and the post-amplifier's Miller input, and from the asymmetric load that pa_stage1's cross capacitors put on its two outputs when only one input moves. A single R and C cannot follow both.
+
+## After the gain moved to stage 2
+
+Moving gain from R1 to pa_stage2 raised the figure to 1.07 V/V at tt, 0.81 at ss_cold, 0.75 at ss_hot and 1.52 at ff_cold (`signoff run signoff/apptia.toml`, cgff_core and pa_stage1 extracted). The tracking node was swept again on the extracted lane, with stage 2's cross capacitors then at 35 fF (1.09 V/V at tt with the node as it is): its capacitor at 7, 10 and 12 um gave 1.65, 1.26 and 1.83 V/V at tt, and its rppd shortened as R1 was (8.16 um) gave 1.28 V/V. The 8.5 um capacitor and 9.6 um rppd stay, and the row stays open with its best figure from attempt 2.
