@@ -11,7 +11,8 @@ vdd_load vdd_load 0 {vdd}
 xbias vbn vbp vg2 xr vbt vbo vbs vdd 0 bias_gen
 xbias_load vbn_load vbp_load vg2_load xr_load vbt_load vbo_load vbs_load vdd_load 0 bias_gen
 
-* core output and replica reference at vdd less I1 R1, which the lane holds at 0.19 to 0.26 V
+* core output and replica reference at vdd less I1 R1, which the lane holds at 0.20 to 0.33 V
+* (`op`). 0.24 V lies above the slow corners' 0.20 to 0.22 V, where the tails are tightest.
 vvo vdd vo_level dc 0.24
 vsig src vo_level dc 0 ac 1
 * R1 of the core, its four segments as one

@@ -20,7 +20,7 @@ xr2d x3 xr vss rppd w=1u l=4.0u b=0
 
 * dummy input, about 20 fF, a sixteenth of the 320 fF photodiode and pad
 * The replica carries only DC, and its booster margin at ff, 0 C, 1.32 V falls as its input
-* capacitance grows: 53.4 deg with this one and 51.2 deg with 40 fF, on the schematic.
+* capacitance grows: 54.7 deg with this one and 52.4 deg with 40 fF, on the schematic.
 * The standing sink below adds a quarter of the DC-loop sink drain.
 xcdum in vss cap_cmim w=3.5u l=3.5u
 

@@ -2,7 +2,7 @@
 .subckt pa_stage1 inp inn outp outn vbt vdd vss
 
 * At 1.08 V the load drop, the pair's Vgs and the tail's Vdsat must all fit under vo, which
-* sits 0.22 to 0.27 V under vdd. The pair runs at 47 uA/um, which leaves the
+* sits 0.22 to 0.33 V under vdd. The pair runs at 47 uA/um, which leaves the
 * tail 9 mV past its Vdsat at ss, 85 C (row headroom_vo). The stage is small on purpose,
 * because its input hangs on vo, the lane's slowest node, and stage 2 carries the gain.
 

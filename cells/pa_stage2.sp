@@ -19,8 +19,8 @@ xm2 outp inn tail vss sg13_lv_nmos w=25u l=0.13u ng=10
 
 * cross capacitors
 * 32 fF, about three times Cgd, so the stage 1 outputs see a negative Miller capacitance.
-* 35 fF gave the extracted lane 5.20 GHz at ss, 85 C against 5.17 GHz, but 2.5 dB of peaking
-* at ff, 0 C, 1.32 V with high-value passives (1.9 dB here) and 1.5 ps more jitter at ss.
+* 35 fF gave the extracted lane 5.12 GHz at ss, 85 C against 5.09 GHz, but 1.77 dB of peaking
+* at ff, 0 C, 1.32 V with high-value passives (1.26 dB here) and 1.4 ps more jitter at ss.
 xcnp inp outp cap_cmim w=4.6u l=4.6u
 xcnn inn outn cap_cmim w=4.6u l=4.6u
 

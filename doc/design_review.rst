@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the specification, the locked limits and the plan. The first review (DR1 to DR12) reworked the plan. The second (DR13 to DR16) came after, and its cases were checked against the first-cut circuits. DR17 to DR24 were found by measuring the first lane at every corner. The change that fixed them (the bias and level plan in ``doc/architecture.md``) was reviewed again by a reviewer who had no part in it, working cases by hand and single-device sweeps, and DR25 to DR31 are what that review showed. The behavioural model and the four-lane array were added to the plan later and reviewed the same way, by a reviewer who had only the specification, the limits, the revised plan and the model source, and DR32 to DR38 are what that review showed. DR39 to DR48 were found by measuring the signed-off lane again (what-if runs on a copy, and a read of both drawings and their extracted netlists), and each is covered by the work that followed. Each case below has the test or run that covers it and the figure that run gave, from ``signoff run`` on the configuration named, with cgff_core and pa_stage1 extracted in ``signoff/apptia.toml`` and on the schematics in ``signoff/apptia_levels.toml``.
+The plan was reviewed twice before design work, by reviewers who had only the specification, the locked limits and the plan. The first review (DR1 to DR12) reworked the plan. The second (DR13 to DR16) came after, and its cases were checked against the first-cut circuits. DR17 to DR24 were found by measuring the first lane at every corner. The change that fixed them (the bias and level plan in ``doc/architecture.md``) was reviewed again by a reviewer who had no part in it, working cases by hand and single-device sweeps, and DR25 to DR31 are what that review showed. The behavioural model and the four-lane array were added to the plan later and reviewed the same way, by a reviewer who had only the specification, the limits, the revised plan and the model source, and DR32 to DR38 are what that review showed. DR39 to DR49 were found by measuring the signed-off lane again (what-if runs on a copy, and a read of both drawings and their extracted netlists), and each is covered by the work that followed. Each case below has the test or run that covers it and the figure that run gave, from ``signoff run`` on the configuration named, with cgff_core and pa_stage1 extracted in ``signoff/apptia.toml`` and on the schematics in ``signoff/apptia_levels.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - At the first levels M1 sat at gm/ID 13.7 and 122 um, whose Cgd pulled the core output pole to 3.7 GHz.
      - high
      - M2, M3 and the post-amplifier near gm/ID 6 to 8, M1 near 10, every pole budgeted from the gm/ID tables with Miller parts.
-     - ``op`` prints gm/ID of M1 to M4 (9.7, 8.5, 6.6, 14.1 at tt, 0 C). ``ac`` bandwidth 6.69 GHz at tt, 5.17 GHz at ss_hot, extracted (met since the gain moved to pa_stage2, DR40).
+     - ``op`` prints gm/ID of M1 to M4 (9.7, 8.5, 6.6, 14.1 at tt, 0 C). ``ac`` bandwidth 6.56 GHz at tt, 5.09 GHz at ss_hot, extracted (met since the gain moved to pa_stage2, DR40).
    * - DR2
      - A post-amplifier stage at 1 mA and gain 1.6 self-loads to a 9.2 GHz pole.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - Writing the model's input as gm1(1 + A2A3) puts the input pole in the right half-plane.
      - medium
      - The model uses (gm1 + s Cgs1)(1 - A2(s)A3(s)) + gm2 + s Cin with signed gains, A2 positive and A3 negative, each with its own pole.
-     - ``tests/test_model.py``: at A3 = 0 the input is 1/(gm1 + gm2), in the equations and in the compiled model. ``model`` row ``model_agreement``: 1.6 % at tt, 1.7 % at ff_cold.
+     - ``tests/test_model.py``: at A3 = 0 the input is 1/(gm1 + gm2), in the equations and in the compiled model. ``model`` row ``model_agreement``: 1.3 % at tt, 2.3 % at ff_cold.
    * - DR10
      - The replica holds a full M1-M3 loop that no bench probed.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The noise budget left out the Miller part of the input capacitance and the noise of nodes x and y.
      - medium
      - Noise budgeted with the real input capacitance and the x and y terms, R3 at 283 Ohm. The drawn core's devices are renamed in its extracted netlist, so contributions are printed by block.
-     - ``noise`` 2.64 uA at tt, 2.74 uA at ss_hot, with contributions printed by block.
+     - ``noise`` 2.59 uA at tt, 2.70 uA at ss_hot, with contributions printed by block.
    * - DR12
      - The locked configuration is of kind models, whose checks hold no DRC, LVS or extraction.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - Jitter measured at the mid level hides the spread at the real decision threshold when the output has an offset.
      - medium
      - Jitter is measured at outp - outn = 0, the threshold of the bit decisions.
-     - Measurement test with a known offset and finite edges. ``eye`` jitter 5.8 ps at tt, 16.8 ps at ss_cold.
+     - Measurement test with a known offset and finite edges. ``eye`` jitter 5.5 ps at tt, 15.6 ps at ss_cold.
    * - DR16
      - A model far below the transistors passes an agreement row that has only a maximum.
      - medium
@@ -101,12 +101,12 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The eye's settled swing was taken at the last bit of the longest run, where the next edge already pulls it: 98 % against 73 % at ss_cold.
      - high
      - The settled levels come from bits whose neighbours on both sides equal them.
-     - Measurement test ``test_late_sample_does_not_shrink_the_swing``. ``eye`` opening 84.2 % at ss_hot, 90.7 % at ss_cold, 93.1 % at tt, extracted.
+     - Measurement test ``test_late_sample_does_not_shrink_the_swing``. ``eye`` opening 83.2 % at ss_hot, 90.0 % at ss_cold, 93.7 % at tt, extracted.
    * - DR19
      - The noise row integrates only to 5 GHz, while the decision circuit sees the whole band: 2.77 uA at tt and 3.18 uA at ff_cold over the whole band.
      - high
      - The locked row keeps its band. ``in_whole_rms_ua`` integrates the output noise swept to 40 GHz over the same transimpedance, with a stretch row of 3 uA.
-     - ``noise`` row ``noise_whole_band`` (stretch): 3.56 uA at tt, 3.97 uA at ff_cold (missed at every corner but ss_cold, stretch).
+     - ``noise`` row ``noise_whole_band`` (stretch): 3.45 uA at tt, 3.82 uA at ff_cold (missed at every corner but ss_cold, stretch).
    * - DR20
      - Without its start-up device the held multiplier leaves the zero state by leakage in 34 us at tt, so the start-up row caught the fault only at ss_cold.
      - high
@@ -131,7 +131,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - vo follows the supply through R1 while ref was filtered to ground, so a supply ripple became differential signal.
      - high
      - The replica's filter returns to a node that follows vdd through an R and C like vo's.
-     - ``psrr`` row ``supply_rejection`` (0.5 V/V): 1.07 V/V at tt, 1.52 V/V at ff_cold, open with three attempts.
+     - ``psrr`` row ``supply_rejection`` (0.5 V/V): 1.02 V/V at tt, 1.42 V/V at ff_cold, open with three attempts.
    * - DR25
      - At ss, 85 C and 1 mA of photocurrent the 16-finger sink needs 0.69 V of gate, and the OTA's output cascode PC2 kept 5 mV of Vds past its Vdsat there.
      - medium
@@ -151,17 +151,17 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - Peaking had no budget, and 55 deg of booster margin at ff_cold with larger cross capacitors came near 1.5 dB.
      - medium
      - Stage 2's cross capacitors went from 4.5 to 3.5 times Cgd, and the integrator to 16.9 pF for the low-frequency side.
-     - ``ac`` row ``peaking``: 1.28 dB at ff_cold. At ff, 1.32 V with high-value passives (a crossing) 1.95 dB, listed.
+     - ``ac`` row ``peaking``: 1.28 dB at ff_cold. At ff, 1.32 V with high-value passives (a crossing) 1.26 dB.
    * - DR29
      - The supply-tracking node was claimed to match vo's time constant without a figure.
      - low
      - Its capacitor was chosen by sweeping it from 6 to 12 um at tt, ss_hot and ff_cold (8.5 um best).
-     - ``psrr`` at every corner: 1.07 V/V at tt, 1.52 V/V at ff_cold (swept again after DR40, 8.5 um still best).
+     - ``psrr`` at every corner: 1.02 V/V at tt, 1.42 V/V at ff_cold (swept again after DR40, 8.5 um still best).
    * - DR30
      - M4 at gm/ID 13 adds to the noise, and the plan gave no noise budget.
      - low
      - Noise is printed by block at every corner.
-     - ``noise`` row ``noise``: 2.64 uA at tt and 2.59 uA at ff_cold.
+     - ``noise`` row ``noise``: 2.59 uA at tt and 2.55 uA at ff_cold.
    * - DR31
      - The divider was said to sit 0.58 of the way up, which holds only from x; from xq it is 0.64.
      - low
@@ -171,12 +171,12 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The model's agreement figure was read as a signed difference, so a model at 3.5 GHz against the lane's 4.4 GHz would read -20 % and pass a lone maximum.
      - high
      - ``bw_error_pct`` is the absolute difference over the lane's bandwidth.
-     - ``tests/test_model.py``: a model 10 % above and 10 % below the lane both give 10 %. ``model`` row ``model_agreement``: 1.6 % at tt, 1.7 % at ff_cold.
+     - ``tests/test_model.py``: a model 10 % above and 10 % below the lane both give 10 %. ``model`` row ``model_agreement``: 1.3 % at tt, 2.3 % at ff_cold.
    * - DR33
      - Cin taken as the rest of the input susceptance soaks up the booster fit's error, and a bandwidth row cannot see peaking: at a fixed natural frequency 1.3 and 1.7 dB of peaking differ by 2.7 % in bandwidth.
      - medium
      - Cgs1 (lifted by the booster) and Cin are fitted together to the input admittance, and a row holds the model's peaking to the lane's. The extracted lane is run against the model at both ends of the photodiode sweep.
-     - ``model`` row ``model_peaking`` (within 0.5 dB): -0.22 dB at ss_hot, 0.10 dB at tt. ``make model-runs``: bandwidth within 3 % at 200 and 500 fF, peaking 0.63 dB high at ff_cold and 500 fF (listed in ``doc/model_runs.md``).
+     - ``model`` row ``model_peaking`` (within 0.5 dB): -0.47 dB at ff_cold, -0.24 dB at tt. ``make model-runs``: bandwidth within 2.3 % at 200 and 500 fF, peaking within 0.46 dB (``doc/model_runs.md``).
    * - DR34
      - Nothing compared the model's DC loop with the lane's, and a loop of the wrong sign would show only in a long PRBS run.
      - medium
@@ -186,12 +186,12 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The array left each photodiode's cathode on the board, so every aggressor's signal current returned through the shared ground bond wire. A common cathode through 1 nH rings near 5 GHz and reaches the victim through its 220 fF.
      - high
      - ``pd_bias`` beside each lane feeds its cathode from the lane's vdd through 100 ohm and decouples it to the lane's own vss with 25 pF, so the return stays on chip. The datasheet asks for each cathode on its own lane's ``pdk``.
-     - ``crosstalk_ac`` in ``signoff/apptia_quad.toml``: coupling 51 to 57 dB under the victim's transimpedance at every corner, against 4 dB under (tt) with the cathodes on the board. ``crosstalk_eye``: 0 bit errors, 92.3 % at ss_hot.
+     - ``crosstalk_ac`` in ``signoff/apptia_quad.toml``: coupling 51 to 57 dB under the victim's transimpedance at every corner, against 4 dB under (tt) with the cathodes on the board. ``crosstalk_eye``: 0 bit errors, 91.4 % at ss_hot.
    * - DR36
      - The return paths were stated backwards (most of the signal current flows from vdd through R1 and M1), and no on-die decoupling was given, so the bounce on four lanes sharing one pad pair was unbounded.
      - medium
      - The bench's supply network gives its values (51 pF of pad decoupling, 1 nH and 0.1 ohm wires, 0.14 ohm rail segments), the plan's text is corrected, and the bench prints the victim's supply and ground bounce.
-     - ``crosstalk_eye``: the victim's supply moves 3.2 mV pp at most and its ground 21 mV pp against the board (ff_cold).
+     - ``crosstalk_eye``: the victim's supply moves 3.2 mV pp at most and its ground 18 mV pp against the board (ff_cold).
    * - DR37
      - Three uncorrelated aggressors over two PRBS7 periods hit their worst alignment only by chance.
      - medium
@@ -201,17 +201,17 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - An array judged on schematics passes a lane whose drawn eye was 18 points lower (80 % against 62 % at ss_hot, before DR40).
      - medium
      - ``quad/apptia_quad_drawn.toml`` runs the same benches with cgff_core and pa_stage1 extracted in every lane and load, outside CI, because a corner takes 11 minutes alone and over 30 with four corners at once.
-     - ``make quad-drawn``, recorded in ``doc/quad.md``: 88.9 % and 0 bit errors at ss_cold. The ss_hot run gives no figure (its operating point needs ngspice's transient fallback), listed as ``quad_drawn_ss_hot``.
+     - ``make quad-drawn``, recorded in ``doc/quad.md`` (run before DR49): 88.9 % and 0 bit errors at ss_cold. The ss_hot run gives no figure (its operating point needs ngspice's transient fallback), listed as ``quad_drawn_ss_hot``.
    * - DR39
      - pa_stage1 is driven from one side (inn on the replica's filtered level), so its cross capacitors added capacitance at vo and outn. Removing them raised the schematic lane from 5.00 to 5.24 GHz at ss_hot, and the cell's comment claimed the opposite.
      - high
      - Stage 1 has no cross capacitors. The next-stage copy, driven from both sides, keeps 25 fF in ``benches/lane_load.sp``.
-     - ``ac`` at every corner: 5.17 GHz at ss_hot extracted. Without cross capacitors in the next-stage copy as well the schematic lane fell to 4.70 GHz (``doc/failure_notes.md``).
+     - ``ac`` at every corner: 5.09 GHz at ss_hot extracted, with the next-stage copy's cross capacitors scaled to its pair (DR49). Without cross capacitors in the next-stage copy as well the schematic lane fell to 4.70 GHz (``doc/failure_notes.md``).
    * - DR40
      - Gain sat in R1, where it cost the most bandwidth (0.19 GHz for R1 10 % lower against 0.05 to 0.07 GHz for a stage's loads), and the lane stopped at 4.42 GHz at ss_hot extracted.
      - high
      - R1 272 Ohm, I1 a fifth higher with M1 in 18 fingers and M4 in 54 units, stage 1 at three quarters, stage 2 at 2.4 mA with 291 Ohm loads. R2 at 1.1 kohm trims the booster at ff_cold.
-     - ``ac`` row ``bandwidth``: 5.59, 5.17, 6.69 and 8.15 GHz (ss_cold, ss_hot, tt, ff_cold), 57.4 dBOhm at ss_hot. ``loop`` at ff_cold: 52.2 deg. ``doc/attempts/bandwidth.md``, attempts 4 and 5.
+     - ``ac`` row ``bandwidth``: 5.48, 5.09, 6.56 and 7.98 GHz (ss_cold, ss_hot, tt, ff_cold), 57.4 dBOhm at ss_hot. ``loop`` at ff_cold: 52.2 deg. ``doc/attempts/bandwidth.md``, attempts 4 and 5.
    * - DR41
      - The lower R1 turns the same output offset into more input current, and with M4 at four replicas' worth the dark sink kept 8.5 uA at ss_cold (mean less 3 sigma).
      - medium
@@ -221,7 +221,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - With the gain moved, the model peaked 0.61 dB over the lane at tt and 0.72 dB at ff_cold, because M1's drain current departs from gm1 + s C1 near 4 GHz.
      - medium
      - The vo section is fitted to vo per unit of the modelled drive.
-     - ``model`` row ``model_peaking``: 0.10 dB at tt, -0.22 dB at ss_hot.
+     - ``model`` row ``model_peaking``: -0.24 dB at tt, -0.47 dB at ff_cold.
    * - DR43
      - Single vias and narrow straps carried 0.7 to 1.2 mA against the kit's 0.4 mA a via (pa_stage1's load drops, cgff_core's M3 source) and the core's vss rail about 2.8 mA against 3.2 mA at ff_cold.
      - high
@@ -252,3 +252,8 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - medium
      - README quotes the bound end of every 3-sigma row, and the datasheet's power row names the extracted ``eye`` at every corner.
      - ``offset`` row ``sink_dark_range`` and ``eye`` ``power_mw`` in ``signoff run signoff/apptia.toml``.
+   * - DR49
+     - The next-stage copy kept 25 fF cross capacitors when stage 1, which it copies, shrank to 13.6 um a side. Against the new pair's 6 fF Cgd they left its differential input about -4 fF, a load lighter than any real stage, and the lane read 5.17 GHz at ss_hot.
+     - high
+     - 18 fF, three times the new Cgd, which leaves about +2 fF.
+     - ``ac`` row ``bandwidth``: 5.09 GHz at ss_hot, extracted.

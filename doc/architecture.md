@@ -43,13 +43,13 @@ The gain sits mostly in stage 2. vo is the lane's slowest node, since it carries
 | pa_stage1 | 13.6 um a side in 8 fingers | 1.27 mA | 423 Ohm | 1.82 | none |
 | pa_stage2 | 25 um a side in 10 fingers | 2.40 mA | 291 Ohm | 2.26 | 32 fF |
 
-The outputs drive the next stage's input, a pa_stage1 copy with its own bias on its own supply. The next stage is driven from both sides, so its copy in `benches/lane_load.sp` carries 25 fF cross capacitors, three times its pair's Cgd. Without them the lane would be 0.5 GHz slower at ss_hot, which is what an unneutralised limiting amplifier would cost.
+The outputs drive the next stage's input, a pa_stage1 copy with its own bias on its own supply. The next stage is driven from both sides, so its copy in `benches/lane_load.sp` carries 18 fF cross capacitors, three times its pair's 6 fF Cgd. Without them the lane would be about 0.5 GHz slower at ss_hot, which is what an unneutralised limiting amplifier would cost.
 
 The tails use 8 um fingers, because the extracted netlist has one device a finger, and 328 fingers in each copy of pa_stage1 made one eye run take over ten minutes.
 
 ## Supply rejection
 
-vo hangs from vdd through R1 and follows it through the output node's pole, while the replica's 5 MHz filter holds ref. The filter's capacitor therefore returns to a node, strk, that follows vdd through an rppd and a cap_cmim near vo's time constant. The `psrr` bench gives 1.07 V/V at tt and 1.52 V/V at ff_cold near 6 GHz (0.67 and 1.10 before the gain moved to stage 2), against 3.5 V/V with the capacitor on ground. The row of 0.5 V/V stays open, because vo's supply response near 6 GHz also carries the booster loop and M1's drain (doc/attempts/supply_rejection.md).
+vo hangs from vdd through R1 and follows it through the output node's pole, while the replica's 5 MHz filter holds ref. The filter's capacitor therefore returns to a node, strk, that follows vdd through an rppd and a cap_cmim near vo's time constant. The `psrr` bench gives 1.02 V/V at tt and 1.42 V/V at ff_cold near 6 GHz (0.67 and 1.10 before the gain moved to stage 2), against 3.5 V/V with the capacitor on ground. The row of 0.5 V/V stays open, because vo's supply response near 6 GHz also carries the booster loop and M1's drain (doc/attempts/supply_rejection.md).
 
 ## Stability
 
@@ -57,9 +57,9 @@ The booster loop's |A2A3| at 100 MHz runs from 4.4 (ss, 85 C) to 6.9 (ff, 0 C), 
 
 ## Bandwidth
 
-With the core and pa_stage1 extracted the lane gives 5.59 GHz at ss_cold, 5.17 GHz at ss_hot, 6.69 GHz at tt and 8.15 GHz at ff_cold (6.15, 5.73, 7.37 and 8.96 GHz on the schematics), with 57.4 dBOhm at ss_hot. doc/attempts/bandwidth.md gives the five attempts.
+With the core and pa_stage1 extracted the lane gives 5.48 GHz at ss_cold, 5.09 GHz at ss_hot, 6.56 GHz at tt and 7.98 GHz at ff_cold (6.03, 5.64, 7.24 and 8.67 GHz on the schematics), with 57.4 dBOhm at ss_hot. doc/attempts/bandwidth.md gives the five attempts.
 
-The drawings cost 9.8 % at ss_hot. On the same schematic (5.73 GHz), pa_stage1 drawn alone gives 5.48 GHz and cgff_core drawn alone 5.34 GHz (`signoff sim signoff/apptia.toml ac` with one cell's layout key taken out). The extracted wiring on the signal nets is below, from `signoff run signoff/cgff_core.toml` and `signoff/pa_stage1.toml`, against the first drawings.
+The drawings cost 9.8 % at ss_hot. On the same schematic (5.64 GHz), pa_stage1 drawn alone gives 5.38 GHz and cgff_core drawn alone 5.25 GHz (`signoff sim signoff/apptia.toml ac` with one cell's layout key taken out). The extracted wiring on the signal nets is below, from `signoff run signoff/cgff_core.toml` and `signoff/pa_stage1.toml`, against the first drawings.
 
 | Net | First drawing (fF) | Now (fF) | Largest couplings now (fF) |
 |---|---|---|---|
@@ -91,9 +91,9 @@ The `model` bench of `signoff/apptia.toml` takes every parameter from three bloc
 
 Every fit is a linear least-squares fit over 1 to 6 GHz, the band that sets the lane's bandwidth. gm2 also carries the output conductance of M4 and the sink, a few percent of it. The replica drives pa_stage1's other input in the pa deck because ref is no AC ground at GHz (its filter capacitor returns to strk), and with an ideal source there the two decks together fell 6 % short of the lane's bandwidth.
 
-The bench then runs the lane's own ac on transistors and the model's ac, and prints both. Four rows hold the agreement at every corner: the bandwidth error (|model - lane| over the lane's, at most 10 %, the specification's row), the model's own transimpedance (at least 57 dBOhm, the row that catches the planted fault `pa2_tail_halved`), the peaking difference (within 0.5 dB) and the low cutoff error (at most 20 %). With `signoff sim signoff/apptia.toml model` the errors are 1.6, 1.4, 0.8 and 1.7 % in bandwidth (tt, ss_cold, ss_hot, ff_cold), within 0.22 dB in peaking and 2.5 % in low cutoff.
+The bench then runs the lane's own ac on transistors and the model's ac, and prints both. Four rows hold the agreement at every corner: the bandwidth error (|model - lane| over the lane's, at most 10 %, the specification's row), the model's own transimpedance (at least 57 dBOhm, the row that catches the planted fault `pa2_tail_halved`), the peaking difference (within 0.5 dB) and the low cutoff error (at most 20 %). With `signoff sim signoff/apptia.toml model` the errors are 1.3, 1.2, 0.7 and 2.3 % in bandwidth (tt, ss_cold, ss_hot, ff_cold), within 0.47 dB in peaking and 2.5 % in low cutoff.
 
-The model carries what is too long for transistors: the PRBS15 eye and the photodiode sweep of `make model-runs`, in `doc/model_runs.md`. The same report runs the extracted lane at both ends of the sweep. Its bandwidth still agrees within 3 %, but at 500 fF the model's peaking runs up to 0.63 dB over the lane's (ff_cold), so the sweep's peaking is pessimistic at large capacitance.
+The model carries what is too long for transistors: the PRBS15 eye and the photodiode sweep of `make model-runs`, in `doc/model_runs.md`. The same report runs the extracted lane at both ends of the sweep. Its bandwidth still agrees within 2.3 %, and its peaking within 0.46 dB of the lane's (the model low at 200 fF and ff_cold).
 
 ## Four-lane array
 

@@ -30,12 +30,12 @@ The lane's shortest benches at the crossings that the specification's ranges all
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | at least 57 | 54.644 | dBΩ | ss_passives_low | 54.644 | 63.576 | missed on the schematic |
-| -3 dB bandwidth, core extracted | at least 5 | 5.6151 | GHz | ss_passives_low | 5.6151 | 7.2575 | met on the schematic |
-| -3 dB bandwidth, core extracted (stretch) | at least 7 | 5.6151 | GHz | ss_passives_low | 5.6151 | 7.2575 | missed on the schematic (stretch) |
-| Transimpedance peaking above its 100 MHz value | at most 1.5 | 1.9497 | dB | ff_passives_high | 0.55874 | 1.9497 | missed on the schematic |
-| Lower -3 dB frequency set by the DC cancellation loop | at most 1 | 0.25508 | MHz | ff_passives_high | 0.069786 | 0.25508 | met on the schematic |
-| Phase margin of the M1-M3 booster loop | at least 50 | 47.754 | deg | ff_passives_high | 47.754 | 97.237 | missed on the schematic |
+| Differential transimpedance at 100 MHz | at least 57 | 54.644 | dBΩ | ss_passives_low | 54.644 | 63.575 | missed on the schematic |
+| -3 dB bandwidth, core extracted | at least 5 | 5.516 | GHz | ss_passives_low | 5.516 | 7.1277 | met on the schematic |
+| -3 dB bandwidth, core extracted (stretch) | at least 7 | 5.516 | GHz | ss_passives_low | 5.516 | 7.1277 | missed on the schematic (stretch) |
+| Transimpedance peaking above its 100 MHz value | at most 1.5 | 1.2926 | dB | ss_cold_high | 0.55882 | 1.2926 | met on the schematic |
+| Lower -3 dB frequency set by the DC cancellation loop | at most 1 | 0.25507 | MHz | ff_passives_high | 0.069785 | 0.25507 | met on the schematic |
+| Phase margin of the M1-M3 booster loop | at least 50 | 47.781 | deg | ff_passives_high | 47.781 | 97.235 | missed on the schematic |
 | Phase margin of the DC cancellation loop | at least 50 | 81.071 | deg | ff_passives_high | 81.071 | 87.391 | met on the schematic |
 | Phase margin of the replica core's M1-M3 loop | at least 50 | 50.251 | deg | ff_passives_high | 50.251 | 95.385 | met on the schematic |
 
@@ -43,11 +43,11 @@ The lane's shortest benches at the crossings that the specification's ranges all
 
 | Row | Unit | Condition | ff_hot_low | ss_cold_high | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|
-| bandwidth | GHz |  | 6.3802 | 6.67709 | 5.61513 | 7.25754 |
-| bandwidth_stretch | GHz |  | 6.3802 | 6.67709 | 5.61513 | 7.25754 |
+| bandwidth | GHz |  | 6.23894 | 6.56846 | 5.516 | 7.12774 |
+| bandwidth_stretch | GHz |  | 6.23894 | 6.56846 | 5.516 | 7.12774 |
 | booster_gain |  | temp=0 | 5.3706 | 6.9752 | 4.14358 | 7.68643 |
 | booster_gain |  | temp=85 | 4.63224 | 5.91404 | 3.59974 | 6.1845 |
-| dc_loop_margin | deg |  | 85.7677 | 83.9683 | 87.3911 | 81.0712 |
+| dc_loop_margin | deg |  | 85.7677 | 83.9682 | 87.3911 | 81.071 |
 | headroom_ctl_1ma | mV | temp=0 | 182.61 | 342.13 | 81.2541 | 443.865 |
 | headroom_ctl_1ma | mV | temp=85 | 116.116 | 277.325 | 8.20143 | 384.363 |
 | headroom_in | mV | temp=0 | 55.2514 | 153.066 | 12.6742 | 194.294 |
@@ -68,9 +68,9 @@ The lane's shortest benches at the crossings that the specification's ranges all
 | headroom_out | mV | temp=85 | 360.215 | 542.953 | 375.009 | 523.695 |
 | headroom_vo | mV | temp=0 | 11.9763 | 180.84 | -8.03716 | 198.083 |
 | headroom_vo | mV | temp=85 | -12.4137 | 151.656 | -33.4458 | 170.989 |
-| low_cutoff | MHz |  | 0.113381 | 0.172796 | 0.0697864 | 0.255083 |
-| peaking | dB |  | 0.712795 | 1.82503 | 0.558739 | 1.94966 |
-| phase_margin | deg |  | 76.9563 | 51.1039 | 97.237 | 47.7537 |
+| low_cutoff | MHz |  | 0.113378 | 0.17279 | 0.0697853 | 0.255073 |
+| peaking | dB |  | 0.712899 | 1.29262 | 0.558821 | 1.26338 |
+| phase_margin | deg |  | 76.9477 | 51.0977 | 97.2353 | 47.7814 |
 | phase_margin_replica | deg |  | 77.7935 | 53.8157 | 95.3849 | 50.2513 |
-| post_amplifier_gain | dB |  | 11.0407 | 13.0316 | 8.66584 | 15.0589 |
-| transimpedance | dBΩ |  | 57.3354 | 61.4812 | 54.6442 | 63.5757 |
+| post_amplifier_gain | dB |  | 11.0406 | 13.0314 | 8.66576 | 15.0587 |
+| transimpedance | dBΩ |  | 57.3353 | 61.481 | 54.6441 | 63.5755 |

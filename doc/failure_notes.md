@@ -205,7 +205,7 @@ pa_stage1 carried 25 fF cross capacitors, and its comment said they cancelled th
 
 ## Dark sink squeezed by a lower R1
 
-With R1 15 % lower and M4 at 56 units (four replicas' worth), the dark sink kept 8.5 uA at ss, 0 C (mean less 3 sigma of 30 samples, `signoff sim signoff/apptia.toml offset --schematic`), against 41 uA before. A lower R1 turns the same output offset into more input current, so the sink's spread grew. M4 went back to 54 units, which lifts the sink's mean by about 40 uA, and the row reads 49 uA.
+With R1 15 % lower and M4 at 56 units (four replicas' worth), the dark sink kept 8.5 uA at ss, 0 C (mean less 3 sigma of 30 samples, `signoff sim signoff/apptia.toml offset --schematic`), against 41 uA before. A lower R1 turns the same output offset into more input current, so the sink's spread grew. M4 went back to 54 units, which lifts the sink's mean by about 40 uA, and the row reads 49 uA on the schematics and 68.6 uA with the drawn cells (whose every finger draws its own mismatch).
 
 ## Shorted dummies carried the tail's diffusion twice
 
@@ -225,4 +225,12 @@ cgff_core's drain strips were cut back to the end that meets their bar, to keep 
 
 ## Model peaking with the vo section fitted to the impedance
 
-After the gain moved to stage 2, the model peaked 0.61 dB over the lane at tt and 0.72 dB at ff_cold (row `model_peaking`, `signoff run signoff/apptia.toml`). M1's drain current falls slightly in magnitude toward 4 GHz, where gm1 + s C1 rises, and the error added up with those of A2 and A3 near the lane's peak. The vo section is now fitted to vo per unit of the modelled drive, so it takes up that part of M1's current, and the peaking error is 0.24 dB at worst.
+After the gain moved to stage 2, the model peaked 0.61 dB over the lane at tt and 0.72 dB at ff_cold (row `model_peaking`, `signoff run signoff/apptia.toml`). M1's drain current falls slightly in magnitude toward 4 GHz, where gm1 + s C1 rises, and the error added up with those of A2 and A3 near the lane's peak. The vo section is now fitted to vo per unit of the modelled drive, so it takes up that part of M1's current, and the peaking error is 0.47 dB at worst (ff_cold), inside the row's 0.5 dB with little room.
+
+## Next-stage copy over-neutralised
+
+The next-stage copy is pa_stage1 with 25 fF cross capacitors, sized when its pair was 18 um a side. When stage 1 shrank to 13.6 um, its Cgd fell to about 6 fF and the same capacitors left the copy's differential input about -4 fF at a gain of 1.8, a load lighter than any real stage. The lane read 5.17 GHz at ss_hot with it. The capacitors are now 18 fF, three times the new Cgd, and the lane reads 5.09 GHz (`signoff run signoff/apptia.toml`).
+
+## Extracted array at ss_hot
+
+`make quad-drawn` gave no eye figure at ss_hot after the redraw: the operating point of four extracted lanes converged only by ngspice's transient fallback, and the post refuses such a run. The cause was not found, and the case is listed in `signoff/pending`.

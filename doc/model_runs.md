@@ -12,10 +12,10 @@ The PRBS7 columns are the model's own run of the lane's eye bench pattern, for c
 
 | Corner | Opening (%) | Jitter (ps) | Bit errors | Swing (mV) | PRBS7 opening (%) | PRBS7 jitter (ps) | PRBS7 swing (mV) | Misses |
 |---|---|---|---|---|---|---|---|---|
-| tt | 87.3 | 8.5 | 0 | 94.0 | 89.1 | 7.1 | 93.6 | none |
-| ss_cold | 89.0 | 20.4 | 0 | 85.6 | 90.1 | 19.2 | 85.6 | jitter over 20 ps |
-| ss_hot | 82.0 | 18.4 | 0 | 75.5 | 82.8 | 17.6 | 75.5 | none |
-| ff_cold | 87.1 | 4.9 | 0 | 109.7 | 90.6 | 3.1 | 109.1 | none |
+| tt | 87.7 | 8.2 | 0 | 94.1 | 89.5 | 6.7 | 93.7 | none |
+| ss_cold | 88.5 | 19.4 | 0 | 85.2 | 89.5 | 18.1 | 85.1 | none |
+| ss_hot | 80.8 | 17.7 | 0 | 75.3 | 81.3 | 16.8 | 75.5 | none |
+| ff_cold | 88.3 | 4.6 | 0 | 109.0 | 91.5 | 2.8 | 108.8 | none |
 
 ## Model against transistors at the ends of the sweep
 
@@ -23,14 +23,14 @@ The lane's ac on transistors (cgff_core and pa_stage1 extracted, with the netlis
 
 | Corner | Photodiode (fF) | Lane bandwidth (GHz) | Model bandwidth (GHz) | Error (%) | Lane peaking (dB) | Model peaking (dB) |
 |---|---|---|---|---|---|---|
-| tt | 200 | 6.72 | 6.62 | 1.6 | 0.84 | 0.87 |
-| tt | 500 | 6.18 | 6.06 | 1.9 | 1.34 | 1.56 |
-| ss_cold | 200 | 5.63 | 5.55 | 1.4 | 0.69 | 0.73 |
-| ss_cold | 500 | 5.12 | 5.08 | 0.8 | 1.15 | 1.21 |
-| ss_hot | 200 | 5.19 | 5.15 | 0.8 | 0.57 | 0.32 |
-| ss_hot | 500 | 4.70 | 4.67 | 0.6 | 0.65 | 0.64 |
-| ff_cold | 200 | 8.18 | 8.05 | 1.5 | 1.28 | 1.04 |
-| ff_cold | 500 | 7.55 | 7.36 | 2.6 | 1.41 | 2.04 |
+| tt | 200 | 6.59 | 6.50 | 1.3 | 0.84 | 0.54 |
+| tt | 500 | 6.06 | 5.96 | 1.5 | 1.06 | 1.25 |
+| ss_cold | 200 | 5.51 | 5.44 | 1.2 | 0.68 | 0.46 |
+| ss_cold | 500 | 5.05 | 5.01 | 0.8 | 0.94 | 0.96 |
+| ss_hot | 200 | 5.11 | 5.07 | 0.7 | 0.57 | 0.26 |
+| ss_hot | 500 | 4.63 | 4.61 | 0.5 | 0.57 | 0.48 |
+| ff_cold | 200 | 8.00 | 7.85 | 1.9 | 1.28 | 0.82 |
+| ff_cold | 500 | 7.40 | 7.23 | 2.3 | 1.28 | 1.54 |
 
 ## Photodiode capacitance
 
@@ -38,31 +38,31 @@ Depletion capacitance from 200 to 500 fF in 50 fF steps, with the 100 fF pad. Tr
 
 | Corner | Photodiode (fF) | Zt (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Opening (%) | Jitter (ps) | Misses |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 59.75 | 6.62 | 0.87 | 89.7 | 6.6 | none |
-| tt | 250 | 59.75 | 6.54 | 1.04 | 89.2 | 7.9 | none |
-| tt | 300 | 59.75 | 6.45 | 1.19 | 89.1 | 9.3 | none |
-| tt | 350 | 59.75 | 6.37 | 1.32 | 88.9 | 11.1 | none |
-| tt | 400 | 59.75 | 6.27 | 1.44 | 90.1 | 13.2 | none |
-| tt | 450 | 59.75 | 6.16 | 1.53 | 91.7 | 15.5 | peaking over 1.5 dB |
-| tt | 500 | 59.75 | 6.06 | 1.56 | 93.6 | 17.9 | peaking over 1.5 dB |
-| ss_cold | 200 | 58.56 | 5.55 | 0.73 | 90.6 | 18.3 | none |
-| ss_cold | 250 | 58.56 | 5.46 | 0.85 | 88.5 | 20.5 | jitter over 20 ps |
-| ss_cold | 300 | 58.56 | 5.38 | 0.95 | 85.2 | 22.4 | jitter over 20 ps |
-| ss_cold | 350 | 58.56 | 5.30 | 1.05 | 81.9 | 23.8 | jitter over 20 ps |
-| ss_cold | 400 | 58.56 | 5.22 | 1.13 | 78.4 | 24.8 | jitter over 20 ps |
-| ss_cold | 450 | 58.56 | 5.15 | 1.19 | 75.2 | 25.4 | jitter over 20 ps |
-| ss_cold | 500 | 58.56 | 5.08 | 1.21 | 72.0 | 25.9 | jitter over 20 ps |
-| ss_hot | 200 | 57.45 | 5.15 | 0.32 | 84.2 | 17.0 | none |
-| ss_hot | 250 | 57.45 | 5.09 | 0.40 | 81.0 | 18.4 | none |
-| ss_hot | 300 | 57.45 | 5.02 | 0.46 | 77.6 | 19.4 | none |
-| ss_hot | 350 | 57.45 | 4.92 | 0.52 | 74.8 | 20.2 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 400 | 57.45 | 4.83 | 0.57 | 71.8 | 20.6 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 450 | 57.45 | 4.75 | 0.61 | 68.5 | 20.9 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 500 | 57.45 | 4.67 | 0.64 | 65.2 | 21.1 | jitter over 20 ps, bandwidth under 5 GHz |
-| ff_cold | 200 | 61.18 | 8.05 | 1.04 | 91.2 | 3.1 | none |
-| ff_cold | 250 | 61.18 | 7.94 | 1.26 | 89.7 | 3.2 | none |
-| ff_cold | 300 | 61.18 | 7.80 | 1.46 | 88.6 | 3.3 | none |
-| ff_cold | 350 | 61.18 | 7.67 | 1.64 | 87.6 | 3.7 | peaking over 1.5 dB |
-| ff_cold | 400 | 61.18 | 7.56 | 1.80 | 84.9 | 4.0 | peaking over 1.5 dB |
-| ff_cold | 450 | 61.18 | 7.45 | 1.93 | 83.8 | 4.8 | peaking over 1.5 dB |
-| ff_cold | 500 | 61.18 | 7.36 | 2.04 | 83.1 | 5.5 | peaking over 1.5 dB |
+| tt | 200 | 59.75 | 6.50 | 0.54 | 90.1 | 6.3 | none |
+| tt | 250 | 59.75 | 6.43 | 0.71 | 89.2 | 7.5 | none |
+| tt | 300 | 59.75 | 6.36 | 0.86 | 88.6 | 8.9 | none |
+| tt | 350 | 59.75 | 6.25 | 1.00 | 89.0 | 10.7 | none |
+| tt | 400 | 59.75 | 6.15 | 1.08 | 89.9 | 12.7 | none |
+| tt | 450 | 59.75 | 6.05 | 1.17 | 91.2 | 15.0 | none |
+| tt | 500 | 59.75 | 5.96 | 1.25 | 92.6 | 17.3 | none |
+| ss_cold | 200 | 58.56 | 5.44 | 0.46 | 90.1 | 17.2 | none |
+| ss_cold | 250 | 58.56 | 5.37 | 0.57 | 88.1 | 19.4 | none |
+| ss_cold | 300 | 58.56 | 5.29 | 0.69 | 84.8 | 21.3 | jitter over 20 ps |
+| ss_cold | 350 | 58.56 | 5.22 | 0.77 | 81.7 | 22.7 | jitter over 20 ps |
+| ss_cold | 400 | 58.56 | 5.15 | 0.85 | 78.1 | 23.7 | jitter over 20 ps |
+| ss_cold | 450 | 58.56 | 5.08 | 0.91 | 75.1 | 24.4 | jitter over 20 ps |
+| ss_cold | 500 | 58.56 | 5.01 | 0.96 | 71.7 | 24.8 | jitter over 20 ps |
+| ss_hot | 200 | 57.45 | 5.07 | 0.26 | 83.0 | 16.2 | none |
+| ss_hot | 250 | 57.45 | 5.01 | 0.26 | 79.8 | 17.6 | none |
+| ss_hot | 300 | 57.45 | 4.92 | 0.31 | 76.8 | 18.7 | bandwidth under 5 GHz |
+| ss_hot | 350 | 57.45 | 4.83 | 0.36 | 74.0 | 19.4 | bandwidth under 5 GHz |
+| ss_hot | 400 | 57.45 | 4.75 | 0.41 | 70.6 | 19.9 | bandwidth under 5 GHz |
+| ss_hot | 450 | 57.45 | 4.68 | 0.45 | 67.2 | 20.2 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 500 | 57.45 | 4.61 | 0.48 | 64.3 | 20.4 | jitter over 20 ps, bandwidth under 5 GHz |
+| ff_cold | 200 | 61.18 | 7.85 | 0.82 | 91.8 | 2.7 | none |
+| ff_cold | 250 | 61.18 | 7.73 | 0.82 | 90.7 | 2.9 | none |
+| ff_cold | 300 | 61.18 | 7.62 | 1.01 | 90.1 | 3.0 | none |
+| ff_cold | 350 | 61.18 | 7.51 | 1.20 | 87.8 | 3.4 | none |
+| ff_cold | 400 | 61.18 | 7.41 | 1.36 | 86.4 | 3.9 | none |
+| ff_cold | 450 | 61.18 | 7.32 | 1.43 | 85.4 | 4.8 | none |
+| ff_cold | 500 | 61.18 | 7.23 | 1.54 | 84.7 | 5.5 | peaking over 1.5 dB |

@@ -47,10 +47,10 @@ Every figure below is from `signoff sim signoff/apptia_quad.toml BENCH --corner 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | Bit errors, lane 2 | 0 | 0 | 0 | 0 | 0 | schematic |
-| Eye opening, lane 2 (%) | at least 60 | 92.9 | 94.1 | 92.3 | 96.2 | schematic |
-| Jitter, lane 2 (ps) | at most 20 | 3.9 | 12.1 | 12.9 | 2.7 | schematic |
-| Ground bounce of lane 2 against the board (mV pp) | printed | 14.2 | 9.1 | 6.0 | 20.9 | schematic |
-| Supply across lane 2 (mV pp) | printed | 2.9 | 2.8 | 2.8 | 3.2 | schematic |
+| Eye opening, lane 2 (%) | at least 60 | 94.0 | 93.2 | 91.4 | 96.6 | schematic |
+| Jitter, lane 2 (ps) | at most 20 | 3.8 | 11.4 | 12.3 | 2.3 | schematic |
+| Ground bounce of lane 2 against the board (mV pp) | printed | 12.4 | 7.8 | 5.2 | 18.4 | schematic |
+| Supply across lane 2 (mV pp) | printed | 3.0 | 2.8 | 2.8 | 3.2 | schematic |
 | Power of the four lanes (mW) | printed | 39.0 | 25.4 | 27.2 | 56.6 | schematic |
 | Largest coupling to lane 2 (dBOhm) | printed | 5.3 | 6.3 | 6.4 | 3.6 | schematic |
 | Its frequency (GHz) | printed | 0.50 | 0.46 | 0.46 | 0.55 | schematic |
@@ -61,7 +61,7 @@ Every figure below is from `signoff sim signoff/apptia_quad.toml BENCH --corner 
 | Jitter, lane 2 (ps) | at most 20 | 6.9 | 17.2 | no figure | 2.1 | extracted |
 | Ratio of the largest coupling to lane 2's transimpedance (dB) | printed | -55.4 | -53.0 | -51.5 | -59.0 | extracted |
 
-The extracted eye at ss_hot gave no figure: its operating point converged only by ngspice's transient fallback, so the post refused the run (`make quad-drawn`). It is listed in `signoff/pending` as `quad_drawn_ss_hot`. For comparison, the single lane (`signoff run signoff/apptia.toml`) opens 93.1, 90.7, 84.2 and 94.8 % extracted, with 5.8, 16.8, 16.4 and 1.7 ps of jitter. The aggressors cost the victim at most 1.8 points of opening extracted, and 0.4 ps of jitter at ss_cold. The supply reaches lane 2 about 25 mV low (1.175 V across it at tt), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
+The extracted rows come from the last `make quad-drawn`, run before the next-stage copies' cross capacitors went from 25 to 18 fF (DR49), and a rerun was not made. The extracted eye at ss_hot gave no figure: its operating point converged only by ngspice's transient fallback, so the post refused the run (`make quad-drawn`). It is listed in `signoff/pending` as `quad_drawn_ss_hot`. For comparison, the single lane (`signoff run signoff/apptia.toml`) opens 93.7, 90.0, 83.2 and 95.6 % extracted, with 5.5, 15.6, 15.5 and 1.4 ps of jitter. The aggressors cost the victim at most 1.8 points of opening extracted, and 0.4 ps of jitter at ss_cold. The supply reaches lane 2 about 25 mV low (1.175 V across it at tt), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
 
 Since the gain moved from the core's R1 to pa_stage2, the coupling near 0.5 MHz is about 9 dB higher against the victim's own transimpedance than before (-50.6 dB at ss_hot on the schematics, against -59.4 dB), still far under the victim's signal: three aggressors of 400 uA pp in the worst alignment move its output by at most 3 x 0.4 mA x 2.1 ohm = 2.5 mV, about 3 % of its 71 mV swing at ss_hot.
 

@@ -1,6 +1,6 @@
 # bandwidth: -3 dB bandwidth of at least 5 GHz, core extracted, at the worst corner
 
-The row is met since attempt 5, with 5.17 GHz at ss_hot. Every figure below comes from `signoff sim signoff/apptia.toml ac --corner C`, on the schematic with estimated wire loads unless it says extracted (cgff_core and pa_stage1 drawn, capacitance extracted). The rows of attempts 4 and 5 at all four corners are from `signoff run signoff/apptia.toml`.
+The row is met since attempt 5, with 5.09 GHz at ss_hot. Every figure below comes from `signoff sim signoff/apptia.toml ac --corner C`, on the schematic with estimated wire loads unless it says extracted (cgff_core and pa_stage1 drawn, capacitance extracted). The rows of attempts 4 and 5 at all four corners are from `signoff run signoff/apptia.toml`.
 
 | Attempt | ss_cold | ss_hot | tt | ff_cold | Transimpedance, worst |
 |---|---|---|---|---|---|
@@ -8,8 +8,8 @@ The row is met since attempt 5, with 5.17 GHz at ss_hot. Every figure below come
 | 2. Bias-set booster, headroom closed | 4.40 | 4.49 | 5.32 | 6.12 | 59.5 dBOhm (ss_cold) |
 | 3. Temperature-flat bias, denser post-amplifier | 5.09 | 4.71 | 6.14 | 7.42 | 58.5 dBOhm (ss_hot) |
 | 3, extracted | 4.75 | 4.42 | 5.76 | 7.03 | 58.4 dBOhm (ss_hot) |
-| 4. Gain moved from R1 to stage 2, stage 1 without cross capacitors | 6.15 | 5.73 | 7.37 | 8.96 | 57.5 dBOhm (ss_hot) |
-| 5. Attempt 4 with both cells redrawn, extracted | 5.59 | 5.17 | 6.69 | 8.15 | 57.4 dBOhm (ss_hot) |
+| 4. Gain moved from R1 to stage 2, stage 1 without cross capacitors | 6.03 | 5.64 | 7.24 | 8.67 | 57.5 dBOhm (ss_hot) |
+| 5. Attempt 4 with both cells redrawn, extracted | 5.48 | 5.09 | 6.56 | 7.98 | 57.4 dBOhm (ss_hot) |
 
 ## Attempt 1: first lane
 
@@ -37,15 +37,16 @@ Attempt 3 took the stages' loads as the lever and found 0.05 to 0.07 GHz for eac
 | stage 1 at three quarters of its width and current, its loads a third higher | 5.75 | 57.41 |
 | stage 2 at five quarters of its current, its loads a fifth lower | 5.76 | 57.52 |
 | M4 back to 54 units, R2 at 1.1 kohm | 5.73 | 57.45 |
+| the next-stage copy's cross capacitors scaled to its smaller pair, 25 to 18 fF | 5.64 | 57.45 |
 
-Stage 1 is driven from one side, so its cross capacitors only loaded vo and outn (`doc/failure_notes.md`). The next-stage copy is driven from both sides and keeps them in `benches/lane_load.sp`. More I1 at the same vo level raised gm1, which let R1 fall without the input's impedance rising, but the booster margin at ff_cold fell to 49.3 deg on the schematic. R2 at 1.1 kohm gave back 2 deg for 0.03 GHz. M4 went from 56 to 54 units because the dark sink fell to 8.5 uA (mean less 3 sigma at ss_cold), and a smaller stage 1 lightened vo. Half of stage 1 peaked the lane 2.4 dB at tt, so it stops at three quarters. Over the whole attempt the input noise at ss_hot rose from 2.47 to 2.78 uA on the schematic (`noise --schematic`), the post-amplifier's part of it from 1.01 to 1.25 uA.
+Stage 1 is driven from one side, so its cross capacitors only loaded vo and outn (`doc/failure_notes.md`). The next-stage copy is driven from both sides and keeps them in `benches/lane_load.sp`. More I1 at the same vo level raised gm1, which let R1 fall without the input's impedance rising, but the booster margin at ff_cold fell to 49.3 deg on the schematic. R2 at 1.1 kohm gave back 2 deg for 0.03 GHz. M4 went from 56 to 54 units because the dark sink fell to 8.5 uA (mean less 3 sigma at ss_cold), and a smaller stage 1 lightened vo. Half of stage 1 peaked the lane 2.4 dB at tt, so it stops at three quarters. The next-stage copy is pa_stage1 itself, so when stage 1 shrank its cross capacitors had to shrink with its Cgd, or they would have over-neutralised the load (25 fF left its input about -4 fF). Over the whole attempt the input noise at ss_hot rose from 2.47 to 2.78 uA on the schematic (`noise --schematic`), the post-amplifier's part of it from 1.01 to 1.25 uA.
 
 ## Attempt 5: both cells redrawn
 
-The first drawings cost 11.7 % at ss_hot. The redrawn cells are sized for each branch's current at ff_cold and draw less metal on in, vo, x and the stage 1 outputs (`doc/architecture.md` gives the capacitance by net). On the same schematic (5.73 GHz at ss_hot), pa_stage1 drawn alone gives 5.48 GHz, cgff_core drawn alone 5.34 GHz and both 5.17 GHz, so the drawings now cost 9.8 %. What remains is mostly the kit's own source and drain strips, M4's diffusion on `in`, and the extracted netlist's device for every finger.
+The first drawings cost 11.7 % at ss_hot. The redrawn cells are sized for each branch's current at ff_cold and draw less metal on in, vo, x and the stage 1 outputs (`doc/architecture.md` gives the capacitance by net). On the same schematic (5.64 GHz at ss_hot), pa_stage1 drawn alone gives 5.38 GHz, cgff_core drawn alone 5.25 GHz and both 5.09 GHz, so the drawings now cost 9.8 %. What remains is mostly the kit's own source and drain strips, M4's diffusion on `in`, and the extracted netlist's device for every finger.
 
-Stage 2's cross capacitors at 35 fF instead of 32 fF reached 5.20 GHz at ss_hot, but peaked the lane 2.5 dB at ff, 0 C, 1.32 V with high-value passives (`make crossings`) and added 1.5 ps of jitter at ss_cold, so they stay at 32 fF.
+Stage 2's cross capacitors at 35 fF instead of 32 fF reach 5.12 GHz at ss_hot, but add 1.4 ps of jitter at ss_cold and 0.5 dB of peaking at ff, 0 C, 1.32 V with high-value passives (1.77 dB against 1.26 dB, `crossings/apptia_crossings.toml ac`), so they stay at 32 fF. The margin over the row is 1.8 % at ss_hot, less than the 4 % aimed at.
 
 ## Why the earlier analysis stopped short
 
-Attempt 3 concluded that resistive-load stages at 1.08 V stop near 4.7 GHz on the schematic. That held for gain spread evenly, with stage 1 neutralised for a drive it does not have. With stage 1 small, stage 2 carrying the gain at a low load, and more current in M1 in place of R1, the same topology at the same supply reaches 5.73 GHz on the schematic.
+Attempt 3 concluded that resistive-load stages at 1.08 V stop near 4.7 GHz on the schematic. That held for gain spread evenly, with stage 1 neutralised for a drive it does not have. With stage 1 small, stage 2 carrying the gain at a low load, and more current in M1 in place of R1, the same topology at the same supply reaches 5.64 GHz on the schematic.
