@@ -22,7 +22,7 @@ xdut inp inn o1p o1n vbt vdd 0 pa_stage1
 
 * stage 2 and its own load copy
 xpa2 o1p o1n o2p o2n vbt vdd 0 pa_stage2
-xload o2p o2n o3p o3n vbt_load vdd 0 next_stage
+xload o2p o2n o3p o3n vbt_load vdd 0 pa_stage1
 
 .control
 set num_threads=1

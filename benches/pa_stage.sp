@@ -26,7 +26,7 @@ xpa1 vo ref o1p o1n vbt vdd 0 pa_stage1
 xpa2 o1p o1n outp outn vbt vdd 0 pa_stage2
 
 * load: next-stage copy on its own supply
-xload outp outn load_outp load_outn vbt_load vdd_load 0 next_stage
+xload outp outn load_outp load_outn vbt_load vdd_load 0 pa_stage1
 
 * DC loop sense filter inputs
 * The first resistor and capacitor of each filter, as drawn in dc_loop, with its 2 fF stub. The
