@@ -306,13 +306,16 @@ def run_deck(name, folder, substitutions, environment=None):
         raise ModelError(f"{name}.sp: nothing given for {', '.join(left)}")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
+    # ngspice's notes on stderr can land inside an echoed line when both share one file, so
+    # the echoes are read from stdout alone and both files are searched for errors.
     log = Path(folder) / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment)
+    err = Path(folder) / f"{name}.err"
+    with log.open("w") as out_handle, err.open("w") as err_handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out_handle,
+                                stderr=err_handle, env=environment)
     output = log.read_text()
-    if result.returncode != 0 or _ERROR.search(output):
-        raise ModelError(f"{name}.sp failed, see {log}")
+    if result.returncode != 0 or _ERROR.search(output) or _ERROR.search(err.read_text()):
+        raise ModelError(f"{name}.sp failed, see {log} and {err}")
     return {key: float(value) for key, value in _ECHO.findall(output)}
 
 

@@ -184,6 +184,32 @@ def test_deck_left_unfilled_is_an_error(tmp_path):
         model.run_deck("core", tmp_path, {"ROOT": model.ROOT})
 
 
+def _fake_ngspice(stdout_text, stderr_text, code=0):
+    def run(command, cwd, stdout, stderr, env):
+        stdout.write(stdout_text)
+        stderr.write(stderr_text)
+        return subprocess.CompletedProcess(command, code)
+    return run
+
+
+FILLED = {"HEADER": "* header", "NETLIST": "* netlist", "ROOT": model.ROOT, "PARAMS": ""}
+
+
+def test_deck_echoes_read_apart_from_notes(tmp_path, monkeypatch):
+    # ngspice's gmin note once landed inside "vo_v = 0.934151" when both streams shared a file
+    monkeypatch.setattr(model.subprocess, "run", _fake_ngspice(
+        "in_v = 0.308625\nvo_v = 0.934151\n", "Note: Starting dynamic gmin stepping\n"))
+    values = model.run_deck("core", tmp_path, FILLED)
+    assert values == {"in_v": 0.308625, "vo_v": 0.934151}
+
+
+def test_deck_error_on_stderr_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.subprocess, "run", _fake_ngspice(
+        "vo_v = 0.934151\n", "Error: timestep too small\n"))
+    with pytest.raises(model.ModelError, match="core.sp failed"):
+        model.run_deck("core", tmp_path, FILLED)
+
+
 def test_bench_outside_signoff_stops(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
