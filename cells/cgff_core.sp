@@ -19,9 +19,9 @@ xmp2 x vbp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=16
 xm3 vy x vss vss sg13_lv_nmos w=12u l=0.13u ng=8
 
 * current source, 54 units of the vbn line in 4 um fingers, 1.60 mA at tt
-* Two units short of four replicas, so the DC loop's sink keeps 49 uA on the schematics and
-* 69 uA drawn (mean less 3 sigma, row sink_dark_range) in the dark at ss, 0 C. At 56 units it
-* kept 8.5 uA on the schematics.
+* Two units short of four replicas, so the DC loop's sink keeps 52 uA on the schematics and
+* 43 uA drawn (mean less 3 sigma, row sink_dark_range) in the dark at ss, 0 C. At 56 units it
+* kept 8.5 uA on the schematics, before stage 1's gain was lowered.
 * gm/ID 13 at L 0.26, 7.4 uA/um, so that its Vdsat fits under in = 0.24 V at ss, 85 C
 xm4 in vbn vss vss sg13_lv_nmos w=216u l=0.26u ng=54
 

@@ -5,8 +5,8 @@ import os
 import pya
 
 # device sizes as in cells/pa_stage1.sp, in um
-PAIR_W, PAIR_L, PAIR_NG = 13.6, 0.13, 8
-LOAD_W, LOAD_L = 2.0, 3.0
+PAIR_W, PAIR_L, PAIR_NG = 13.6, 0.13, 4
+LOAD_W, LOAD_L = 2.0, 2.7
 TAIL_W, TAIL_L, TAIL_NG = 496.0, 0.26, 62
 
 # branch currents at ff_cold (1.32 V, 0 C), in mA

@@ -35,53 +35,53 @@ The figures below come from `signoff run` on each configuration, at the four loc
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Bit errors, PRBS7 | 0 | 0 | 0 | 0 | 0 | met |
-| Transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.2 | met |
-| -3 dB bandwidth, extracted (GHz) | at least 5 | 6.56 | 5.48 | 5.09 | 7.98 | met |
-| -3 dB bandwidth, stretch (GHz) | at least 7 | 6.56 | 5.48 | 5.09 | 7.98 | stretch |
-| Peaking (dB) | at most 1.5 | 0.84 | 0.68 | 0.57 | 1.28 | met |
-| Low cutoff (MHz) | at most 1 | 0.16 | 0.11 | 0.06 | 0.30 | met |
-| Input noise, 1 kHz to 5 GHz (uA) | at most 3 | 2.59 | 2.43 | 2.70 | 2.55 | met |
-| Input noise, stretch (uA) | at most 2 | 2.59 | 2.43 | 2.70 | 2.55 | stretch |
-| Booster loop phase margin (deg) | at least 50 | 60.5 | 70.4 | 80.7 | 52.2 | met |
+| Transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.1 | met |
+| -3 dB bandwidth, extracted (GHz) | at least 5 | 6.40 | 5.36 | 5.04 | 7.57 | met |
+| -3 dB bandwidth, stretch (GHz) | at least 7 | 6.40 | 5.36 | 5.04 | 7.57 | stretch |
+| Peaking (dB) | at most 1.5 | 0.83 | 0.67 | 0.57 | 1.26 | met |
+| Low cutoff (MHz) | at most 1 | 0.15 | 0.10 | 0.06 | 0.29 | met |
+| Input noise, 1 kHz to 5 GHz (uA) | at most 3 | 2.60 | 2.44 | 2.70 | 2.55 | met |
+| Input noise, stretch (uA) | at most 2 | 2.60 | 2.44 | 2.70 | 2.55 | stretch |
+| Booster loop phase margin (deg) | at least 50 | 60.3 | 70.2 | 80.6 | 52.0 | met |
 | Replica booster phase margin (deg) | at least 50 | 62.7 | 71.6 | 80.7 | 54.6 | met |
-| DC loop phase margin (deg) | at least 50 | 84.6 | 86.2 | 87.3 | 80.7 | met |
-| Start-up, transimpedance after ramp and held dead bias (dBOhm) | at least 57 | 59.8 | 58.7 | 57.6 | 61.3 | met |
-| Eye opening (%) | at least 60 | 93.7 | 90.0 | 83.2 | 95.6 | met |
-| Jitter at the decision threshold (ps) | at most 20 | 5.5 | 15.6 | 15.5 | 1.4 | met |
-| Power (mW) | at most 9.5 | 8.89 | | | | met, tt only |
-| Offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -4.2 to 5.1 | | | | met, tt only |
-| Offset, loop open, dark (mV, sigma) | no limit | 43.6 | | | | printed |
-| Model bandwidth against the extracted lane | at most 10 % | 1.3 | 1.2 | 0.7 | 2.3 | met |
+| DC loop phase margin (deg) | at least 50 | 84.7 | 86.2 | 87.4 | 80.9 | met |
+| Start-up, transimpedance after ramp and held dead bias (dBOhm) | at least 57 | 59.8 | 58.7 | 57.6 | 61.2 | met |
+| Eye opening (%) | at least 60 | 94.8 | 87.2 | 81.2 | 96.9 | met |
+| Jitter at the decision threshold (ps) | at most 20 | 6.8 | 16.4 | 16.2 | 1.5 | met |
+| Power (mW) | at most 9.5 | 9.26 | | | | met, tt only |
+| Offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -5.5 to 5.8 | | | | met, tt only |
+| Offset, loop open, dark (mV, sigma) | no limit | 49.9 | | | | printed |
+| Model bandwidth against the extracted lane | at most 10 % | 1.4 | 1.3 | 1.1 | 1.4 | met |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Offset, loop closed, dark (mV, 3 sigma) | within 10 | -4.2 to 5.0 | | | | met |
-| Dark sink current, mean less 3 sigma (uA) | at least 0 | 121 | 68.6 | 88.8 | 171 | met |
-| Whole-band input noise (uA) | at most 3 | 3.45 | 2.90 | 3.16 | 3.82 | stretch |
+| Offset, loop closed, dark (mV, 3 sigma) | within 10 | -5.6 to 5.8 | | | | met |
+| Dark sink current, mean less 3 sigma (uA) | at least 0 | 92.9 | 42.9 | 61.2 | 141 | met |
+| Whole-band input noise (uA) | at most 3 | 3.36 | 2.86 | 3.14 | 3.66 | stretch |
 | Start-up time of the bias (us) | at most 2 | 0.14 | 0.27 | 0.23 | 0.08 | met |
-| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 1.02 | 0.78 | 0.72 | 1.42 | missed, open |
-| Post-amplifier gain (dB) | at least 7.5 | 12.3 | 10.4 | 9.4 | 14.4 | met |
+| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.94 | 0.73 | 0.69 | 1.28 | missed, open |
+| Post-amplifier gain (dB) | at least 7.5 | 12.3 | 10.3 | 9.4 | 14.4 | met |
 | Booster loop gain, the lesser of 0 and 85 C | 3.6 to 8.5 | 5.3 | 4.4 | 4.4 | 5.6 | met (6.9 at ff_cold, 0 C) |
-| Least headroom margin (mV) | at least 0 | 31.6 | 9.0 | 9.0 | 9.3 | met |
-| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 7.77 | 6.43 | 5.95 | 9.61 | missed, open |
-| Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 8.89 | 7.96 | 7.86 | 9.83 | missed, open |
-| Model transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.2 | met |
-| Model peaking less the lane's (dB) | within 0.5 | -0.24 | -0.18 | -0.31 | -0.47 | met |
+| Least headroom margin (mV) | at least 0 | 31.0 | 8.5 | 8.5 | 9.3 | met |
+| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 7.77 | 6.42 | 5.95 | 9.61 | missed, open |
+| Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 9.11 | 8.22 | 8.16 | 9.98 | met |
+| Model transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.1 | met |
+| Model peaking less the lane's (dB) | within 0.5 | -0.22 | -0.07 | -0.26 | -0.45 | met |
 | Model low cutoff against the lane's (%) | at most 20 | 2.1 | 2.1 | 2.4 | 1.9 | met |
 
-The least headroom margin is the lowest of the eleven headroom rows over both temperatures at each corner (so ss_cold and ss_hot, which differ only in temperature, share it): the OTA's mirror at 0 C at tt and at 1.08 V, and M2 at 85 C at ff_cold. The stage 1 tail keeps 9.5 mV at 1.08 V and 85 C, and the stage 2 tail 16 mV.
+The least headroom margin is the lowest of the eleven headroom rows over both temperatures at each corner (so ss_cold and ss_hot, which differ only in temperature, share it): the OTA's mirror at 0 C at tt and at 1.08 V, and M2 at 85 C at ff_cold. The stage 1 tail keeps 23 mV at 1.08 V and 85 C, and the stage 2 tail 26 mV.
 
 The input noise is the output noise integrated from 1 kHz to 5 GHz, divided by the transimpedance at 100 MHz. The whole-band input noise is the output noise integrated from 1 kHz to the end of a sweep past 20 GHz (40 GHz here), divided by the same transimpedance, and it is the figure the datasheet's sensitivity will use, because the decision circuit sees the whole band.
 
-The dark sink row is a 3-sigma row whose limit binds its lower end, so it quotes the mean less 3 sigma (the upper ends are 405, 289, 300 and 558 uA).
+The dark sink row is a 3-sigma row whose limit binds its lower end, so it quotes the mean less 3 sigma (the upper ends are 425, 308, 319 and 578 uA).
 
-The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 7.24 GHz at tt, 6.03 GHz at ss_cold, 5.64 GHz at ss_hot and 8.67 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 8 to 10 %. The bandwidth row is met since the gain moved from the core's R1 to pa_stage2 and both cells were redrawn (`doc/attempts/bandwidth.md`). The supply rejection stays open (`doc/attempts/supply_rejection.md`). Both drawn cells pass DRC and LVS, and their scripts size every strap and via array for its current at ff_cold. cgff_core takes 13,250 um2, most of it decoupling, and pa_stage1 853 um2.
+Every lane bench loads the outputs with a copy of pa_stage1 as it ships, on its own bias and supply (`benches/lane_load.sp`). The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 6.84 GHz at tt, 5.79 GHz at ss_cold, 5.42 GHz at ss_hot and 8.06 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 6 to 7 %. The bandwidth row holds with 0.8 % to spare at ss_hot (`doc/attempts/bandwidth.md`). The supply rejection stays open (`doc/attempts/supply_rejection.md`). Both drawn cells pass DRC and LVS, and their scripts size every strap and via array for its current at ff_cold. cgff_core takes 13,250 um2, most of it decoupling, and pa_stage1 880 um2.
 
 The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), giving pa_stage2's tail half its fingers (`pa2_tail_halved`, caught by the model's own transimpedance row), and dropping one of pa_stage1's loads onto the other output's rail in its layout script (`pa1_load_to_outn`, LVS).
 
-The four-lane array (`cells/apptia_quad.sp`, `doc/quad.md`) places four lanes at a 250 um pitch, each with `pd_bias`, which decouples its photodiode's cathode to the lane's own ground. With three aggressor lanes at 1 mA and 400 uA peak-to-peak, the victim keeps 0 bit errors, an opening of 91.4 % at worst (ss_hot) and 12.3 ps of jitter at worst (ss_hot) on the schematics (`signoff run signoff/apptia_quad.toml`), and 88.9 % and 17.2 ps at ss_cold with the drawn cells extracted (`make quad-drawn`, run before the next-stage copies' cross capacitors went from 25 to 18 fF), where the ss_hot run gave no figure because its operating point needed ngspice's transient fallback.
+The four-lane array (`cells/apptia_quad.sp`, `doc/quad.md`) places four lanes at a 250 um pitch, each with `pd_bias`, which decouples its photodiode's cathode to the lane's own ground. With three aggressor lanes at 1 mA and 400 uA peak-to-peak, the victim keeps 0 bit errors, an opening of 88.4 % at worst (ss_hot) and 13.3 ps of jitter at worst (ss_hot) on the schematics (`signoff run signoff/apptia_quad.toml`). With the drawn cells extracted (`make quad-drawn`) it keeps 0 bit errors, 78.6 % and 16.3 ps at ss_hot and 85.2 % and 16.8 ps at ss_cold.
 
 The behavioural model (`model/apptia.va`) takes its parameters from block simulations at each corner in the `model` bench, and `doc/architecture.md` gives its equations. The long runs on it (a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF) are in `doc/model_runs.md`, misses included. The datasheet is `doc/datasheet.md`, with the sensitivity from the whole-band noise.
 

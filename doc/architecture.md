@@ -16,7 +16,7 @@ Three drops stack from vdd to ground through the core: R3 (vdd to vy), M1's Vgs 
 
 vg2 comes from a divider between vdd and xq (the diode copy of M3), 0.64 of the way up from xq, and `in` = vg2 less Vgs2. At 1.08 V this puts `in` near 0.23 V, as low as M4 allows, so R3 gets the rest (about 0.2 V). Toward 1.32 V, `in` follows the supply at about 0.64 V/V, which still leaves M2 its Vdsat and 50 mV at ff, 85 C, 1.32 V and bounds the R3 drop at the fast corner. x and Vgs2 hardly move with temperature at their densities, so neither does `in`. The first lane held `in` 0.29 V under x, which left R3 75 mV at ss_cold and M3 0.24 mA.
 
-M4 runs at 7.4 uA/um (gm/ID 13 at tt, 27 C), half its first density, so that its Vdsat fits under 0.24 V at ss, 85 C. Mp2 and its vbp diode run at 24 uA/um for the same reason against vdd less x. The DC loop's sink stands at 240 uA in the dark (the replica's at 60 uA), and that current flows through M1 as well. M4 has 54 units against four replicas' 56, which keeps the dark sink 69 uA above zero at ss_cold (mean less 3 sigma of 30 samples).
+M4 runs at 7.4 uA/um (gm/ID 13 at tt, 27 C), half its first density, so that its Vdsat fits under 0.24 V at ss, 85 C. Mp2 and its vbp diode run at 24 uA/um for the same reason against vdd less x. The DC loop's sink stands at 240 uA in the dark (the replica's at 60 uA), and that current flows through M1 as well. M4 has 54 units against four replicas' 56, which keeps the dark sink 43 uA above zero at ss_cold (mean less 3 sigma of 30 samples).
 
 | Level or current | tt | ss_cold | ss_hot | ff_cold | Needed |
 |---|---|---|---|---|---|
@@ -30,36 +30,36 @@ M4 runs at 7.4 uA/um (gm/ID 13 at tt, 27 C), half its first density, so that its
 | I3 (mA) | 0.85 | 0.58 | 0.63 | 1.18 | |
 | I4 (mA) | 1.57 | 1.13 | 1.22 | 2.15 | |
 
-The columns tt and ff_cold are at 0 C, and ss_hot at 85 C, as the headroom rows run every corner at both temperatures (`signoff run signoff/apptia_levels.toml`). The tightest margins are the stage 1 tail at ss, 85 C (9.5 mV past its Vdsat), the DC loop OTA's mirror at ss, 0 C (9.0 mV), M2 at ff, 85 C, 1.32 V (9.3 mV past its Vdsat plus 50 mV), the stage 2 tail at ss, 85 C (16 mV) and M4 there (25 mV).
+The columns tt and ff_cold are at 0 C, and ss_hot at 85 C, as the headroom rows run every corner at both temperatures (`signoff run signoff/apptia_levels.toml`). The tightest margins are the DC loop OTA's mirror at ss, 0 C (8.5 mV), M2 at ff, 85 C, 1.32 V (9.3 mV past its Vdsat plus 50 mV), the stage 1 and stage 2 tails at ss, 85 C (23 and 26 mV past their Vdsat) and M4 there (25 mV).
 
 ## Post-amplifier
 
 A stage's gain is gm/ID times its load drop, and at 1.08 V the drop plus the pair's Vgs plus the tail's Vdsat must fit under vo (stage 1) or under the stage 1 output level (stage 2). A pair at 75 uA/um (gm/ID 6.3) needs 0.77 V of Vgs at ss, 0 C, which leaves no drop at all, so the first lane's tails fell out of saturation at the slow corners. The pairs now run near 47 uA/um. Every tail is saturated at every corner and both temperatures, so the stage currents are the bias's.
 
-The gain sits mostly in stage 2. vo is the lane's slowest node, since it carries M1's drain, R1 and stage 1's input, so R1 is 272 Ohm and stage 1 is small. Stage 2 runs at 2.4 mA with 291 Ohm loads, because its outputs carry fixed loads (the next stage and the DC loop's sensing) that a lower load drives faster. M1 carries a fifth more current than at the first budget, which keeps the input's impedance as R1 falls. Stage 1 is driven from one side, since inn sits on the replica's filtered level, so cross capacitors would only load vo and outn, and it has none. Stage 2 is driven from both sides and keeps its neutralisation.
+The gain sits mostly in stage 2. vo is the lane's slowest node, since it carries M1's drain, R1 and stage 1's input, so R1 is 272 Ohm and stage 1 is small, with a low load. Stage 2 runs at 2.7 mA with 281 Ohm loads, because its outputs carry fixed loads (the next stage and the DC loop's sensing) that a lower load drives faster, and current there buys gain at almost no bandwidth. M1 carries a fifth more current than at the first budget, which keeps the input's impedance as R1 falls. Stage 1 is driven from one side, since inn sits on the replica's filtered level, so cross capacitors would only load vo and outn, and it has none. Stage 2 is driven from both sides, and its 41 fF cross capacitors over-neutralise it, so stage 1's outputs, the lane's most sensitive nodes (26 MHz lost a femtofarad at ss_hot), see part of its Cgs taken back as well.
 
 | Stage | Pair | Tail at tt | Load | Gain at tt | Cross capacitors |
 |---|---|---|---|---|---|
-| pa_stage1 | 13.6 um a side in 8 fingers | 1.27 mA | 423 Ohm | 1.82 | none |
-| pa_stage2 | 25 um a side in 10 fingers | 2.40 mA | 291 Ohm | 2.26 | 32 fF |
+| pa_stage1 | 13.6 um a side in 4 fingers | 1.29 mA | 384 Ohm | 1.72 | none |
+| pa_stage2 | 27.5 um a side in 11 fingers | 2.70 mA | 281 Ohm | 2.38 | 41 fF |
 
-The outputs drive the next stage's input, a pa_stage1 copy with its own bias on its own supply. The next stage is driven from both sides, so its copy in `benches/lane_load.sp` carries 18 fF cross capacitors, three times its pair's 6 fF Cgd. Without them the lane would be about 0.5 GHz slower at ss_hot, which is what an unneutralised limiting amplifier would cost.
+The outputs drive the next stage's input, a copy of pa_stage1 as it ships (`benches/lane_load.sp`), with its own bias on its own supply and no neutralisation, so its pair's Miller capacitance loads each output in full. pa_stage1's gain therefore sets the load on vo and on the lane outputs alike. At ss, 85 C the outputs sit at 0.77 V, about 80 mV under vo, and the copy's tail runs 35 mV short of saturation at 89 % of stage 1's current, which `signoff/pending` lists.
 
 The tails use 8 um fingers, because the extracted netlist has one device a finger, and 328 fingers in each copy of pa_stage1 made one eye run take over ten minutes.
 
 ## Supply rejection
 
-vo hangs from vdd through R1 and follows it through the output node's pole, while the replica's 5 MHz filter holds ref. The filter's capacitor therefore returns to a node, strk, that follows vdd through an rppd and a cap_cmim near vo's time constant. The `psrr` bench gives 1.02 V/V at tt and 1.42 V/V at ff_cold near 6 GHz (0.67 and 1.10 before the gain moved to stage 2), against 3.5 V/V with the capacitor on ground. The row of 0.5 V/V stays open, because vo's supply response near 6 GHz also carries the booster loop and M1's drain (doc/attempts/supply_rejection.md).
+vo hangs from vdd through R1 and follows it through the output node's pole, while the replica's 5 MHz filter holds ref. The filter's capacitor therefore returns to a node, strk, that follows vdd through an rppd and a cap_cmim near vo's time constant. The `psrr` bench gives 0.94 V/V at tt and 1.28 V/V at ff_cold near 6 GHz (0.67 and 1.10 before the gain moved to stage 2), against 3.5 V/V with the capacitor on ground. The row of 0.5 V/V stays open, because vo's supply response near 6 GHz also carries the booster loop and M1's drain (doc/attempts/supply_rejection.md).
 
 ## Stability
 
-The booster loop's |A2A3| at 100 MHz runs from 4.4 (ss, 85 C) to 6.9 (ff, 0 C), against 3.4 to 7.9 in the first lane. The row `booster_gain` bounds it between 3.6, under which the input pole with 0.45 pF falls below 10 GHz at ss, 0 C, and 8.5. More current in M1 raised the loop's crossover at ff_cold, and R2 went from 1.35 to 1.1 kohm to lower A2 there, which keeps 52.2 deg of margin at ff_cold with the core extracted. The replica's dummy input is about 20 fF, a sixteenth of the photodiode and pad, because its margin falls as its input capacitance grows and the replica carries only DC (54.6 deg at ff_cold).
+The booster loop's |A2A3| at 100 MHz runs from 4.4 (ss, 85 C) to 6.9 (ff, 0 C), against 3.4 to 7.9 in the first lane. The row `booster_gain` bounds it between 3.6, under which the input pole with 0.45 pF falls below 10 GHz at ss, 0 C, and 8.5. More current in M1 raised the loop's crossover at ff_cold, and R2 went from 1.35 to 1.1 kohm to lower A2 there, which keeps 52.0 deg of margin at ff_cold with the core extracted. The replica's dummy input is about 20 fF, a sixteenth of the photodiode and pad, because its margin falls as its input capacitance grows and the replica carries only DC (54.6 deg at ff_cold).
 
 ## Bandwidth
 
-With the core and pa_stage1 extracted the lane gives 5.48 GHz at ss_cold, 5.09 GHz at ss_hot, 6.56 GHz at tt and 7.98 GHz at ff_cold (6.03, 5.64, 7.24 and 8.67 GHz on the schematics), with 57.4 dBOhm at ss_hot. doc/attempts/bandwidth.md gives the five attempts.
+With the core and pa_stage1 extracted the lane gives 5.36 GHz at ss_cold, 5.04 GHz at ss_hot, 6.40 GHz at tt and 7.57 GHz at ff_cold (5.79, 5.42, 6.84 and 8.06 GHz on the schematics), with 57.4 dBOhm at ss_hot, into the copy of pa_stage1 as it ships. doc/attempts/bandwidth.md gives the six attempts.
 
-The drawings cost 9.8 % at ss_hot. On the same schematic (5.64 GHz), pa_stage1 drawn alone gives 5.38 GHz and cgff_core drawn alone 5.25 GHz (`signoff sim signoff/apptia.toml ac` with one cell's layout key taken out). The extracted wiring on the signal nets is below, from `signoff run signoff/cgff_core.toml` and `signoff/pa_stage1.toml`, against the first drawings.
+The drawings cost 7.1 % at ss_hot. On the same schematic (5.42 GHz), pa_stage1 drawn alone gives 5.29 GHz and cgff_core drawn alone 5.13 GHz (`signoff sim signoff/apptia.toml ac` with one cell's layout key taken out). The extracted wiring on the signal nets is below, from `signoff run signoff/cgff_core.toml` and `signoff/pa_stage1.toml`, against the first drawings.
 
 | Net | First drawing (fF) | Now (fF) | Largest couplings now (fF) |
 |---|---|---|---|
@@ -68,14 +68,14 @@ The drawings cost 9.8 % at ss_hot. On the same schematic (5.64 GHz), pa_stage1 d
 | x | 10.8 | 7.8 | in 3.0, vss 2.0, vdd 1.9 |
 | vy | | 3.2 | vss 2.6 |
 | g1 | | 3.9 | vss 2.7, in 0.8 |
-| o1p, o1n | 5.4, 5.6 | 3.4, 3.6 | tail 1.6 each |
-| pa_stage1 tail | 71.5 | 54.5 | vss 41.6, vbt 8.4 |
+| o1p, o1n | 5.4, 5.6 | 2.6, 2.7 | tail 1.5 each |
+| pa_stage1 tail | 71.5 | 53.5 | vss 41.2, vbt 8.4 |
 
-Most of what is left is the kit's own source and drain strips and M4's drain diffusion on `in`. The rest of the cost is the extracted netlist's device for every finger, since the kit's model carries the outer fringe capacitance once for each device.
+Most of what is left is the kit's own source and drain strips and M4's drain diffusion on `in`. The rest of the cost is the extracted netlist's device for every finger, since the kit's model carries the outer fringe capacitance once for each device, which is why the stage 1 pair now uses four 3.4 um fingers a side.
 
 ## Drawing
 
-Both cells are drawn for each branch's current at ff_cold by the kit's limits (0.4 mA a via, 0.3 mA a contact, 1 to 2 mA/um of line), and the core's script prints every strap with its current and limit and stops if one is over, while pa_stage1's sizes each strap from its current. Every gate finger of M1 to M3 is contacted beside its drain under a Metal1 strap, and Mp2's and M4's bars are contacted at both ends. A ptap ring surrounds M1 to M3 at 2 um from their gate straps, and taps sit 0.5 um from each end of the pa_stage1 pair. The pair's dummies are poly lines tied to those taps, because a shorted dummy transistor carried the tail's diffusion a second time in the extracted netlist. cgff_core takes 13,250 um2 and pa_stage1 853 um2.
+Both cells are drawn for each branch's current at ff_cold by the kit's limits (0.4 mA a via, 0.3 mA a contact, 1 to 2 mA/um of line), and the core's script prints every strap with its current and limit and stops if one is over, while pa_stage1's sizes each strap from its current. Every gate finger of M1 to M3 is contacted beside its drain under a Metal1 strap, and Mp2's and M4's bars are contacted at both ends. A ptap ring surrounds M1 to M3 at 2 um from their gate straps, and taps sit 0.5 um from each end of the pa_stage1 pair. The pair's dummies are poly lines tied to those taps, because a shorted dummy transistor carried the tail's diffusion a second time in the extracted netlist. cgff_core takes 13,250 um2 and pa_stage1 880 um2.
 
 ## Behavioural model
 
@@ -91,9 +91,9 @@ The `model` bench of `signoff/apptia.toml` takes every parameter from three bloc
 
 Every fit is a linear least-squares fit over 1 to 6 GHz, the band that sets the lane's bandwidth. gm2 also carries the output conductance of M4 and the sink, a few percent of it. The replica drives pa_stage1's other input in the pa deck because ref is no AC ground at GHz (its filter capacitor returns to strk), and with an ideal source there the two decks together fell 6 % short of the lane's bandwidth.
 
-The bench then runs the lane's own ac on transistors and the model's ac, and prints both. Four rows hold the agreement at every corner: the bandwidth error (|model - lane| over the lane's, at most 10 %, the specification's row), the model's own transimpedance (at least 57 dBOhm, the row that catches the planted fault `pa2_tail_halved`), the peaking difference (within 0.5 dB) and the low cutoff error (at most 20 %). With `signoff sim signoff/apptia.toml model` the errors are 1.3, 1.2, 0.7 and 2.3 % in bandwidth (tt, ss_cold, ss_hot, ff_cold), within 0.47 dB in peaking and 2.5 % in low cutoff.
+The bench then runs the lane's own ac on transistors and the model's ac, and prints both. Four rows hold the agreement at every corner: the bandwidth error (|model - lane| over the lane's, at most 10 %, the specification's row), the model's own transimpedance (at least 57 dBOhm, the row that catches the planted fault `pa2_tail_halved`), the peaking difference (within 0.5 dB) and the low cutoff error (at most 20 %). With `signoff run signoff/apptia.toml` the errors are 1.4, 1.3, 1.1 and 1.4 % in bandwidth (tt, ss_cold, ss_hot, ff_cold), within 0.45 dB in peaking and 2.4 % in low cutoff.
 
-The model carries what is too long for transistors: the PRBS15 eye and the photodiode sweep of `make model-runs`, in `doc/model_runs.md`. The same report runs the extracted lane at both ends of the sweep. Its bandwidth still agrees within 2.3 %, and its peaking within 0.46 dB of the lane's (the model low at 200 fF and ff_cold).
+The model carries what is too long for transistors: the PRBS15 eye and the photodiode sweep of `make model-runs`, in `doc/model_runs.md`. The same report runs the extracted lane at both ends of the sweep. Its bandwidth still agrees within 2.4 %, and its peaking within 0.46 dB of the lane's (the model low at 200 fF and ff_cold).
 
 ## Four-lane array
 

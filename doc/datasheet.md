@@ -22,19 +22,19 @@ The input is a common-gate feedforward core. M1 is the common-gate input device,
 |---|---|---|
 | cgff_core | input stage, M4 as its current source, drawn | 3.27 |
 | cgff_replica | quarter-scale core, 5 MHz filtered reference | 0.81 |
-| pa_stage1 | first differential stage, driven from one side, drawn | 1.52 |
-| pa_stage2 | second stage with cross-coupled Cgd neutralisation, most of the gain, drives the output load | 2.89 |
+| pa_stage1 | first differential stage, driven from one side, drawn | 1.54 |
+| pa_stage2 | second stage with cross-coupled Cgd neutralisation, most of the gain, drives the output load | 3.24 |
 | dc_loop | sense filters, folded-cascode OTA, 16.9 pF integrator, photocurrent sink | 0.0015 |
 | bias_gen | beta multiplier over rsil with start-up, every bias line | 0.41 |
 
-The power by block is from `signoff sim signoff/apptia_levels.toml power --corner tt` (schematic, operating point at 0.5 mA), 8.88 mW in all, which agrees with the eye bench's 8.89 mW taken from its transient.
+The power by block is from `signoff sim signoff/apptia_levels.toml power --corner tt` (schematic, operating point at 0.5 mA), 9.26 mW in all, which agrees with the eye bench's 9.26 mW taken from its transient.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | in | input | photodiode anode. The photocurrent flows into this pin. |
-| outp, outn | output | differential output. outp rises with the photocurrent. Drives one pa_stage1-like input with 18 fF cross capacitors. |
+| outp, outn | output | differential output. outp rises with the photocurrent. Drives one pa_stage1 input. Common mode 0.83 V at tt and 0 C, 0.77 V at ss, 85 C. |
 | dcl_en | input | at vdd the DC cancellation loop is closed. At 0 it is open and the sink stands at 240 uA. |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
@@ -47,7 +47,7 @@ The power by block is from `signoff sim signoff/apptia_levels.toml power --corne
 | Temperature | 0 to 85 C |
 | Average photocurrent | 0 to 1 mA (the sink reaches 1 mA at ss, 85 C) |
 | Photodiode | 220 fF of depletion capacitance and 100 fF of pad, on the `in` pin |
-| Output load | one pa_stage1-like differential input on each output pair, neutralised with 18 fF cross capacitors (three times its Cgd) as a stage driven from both sides is |
+| Output load | one pa_stage1 input on each output pair, with no neutralisation, biased from its own supply. At ss, 85 C its tail runs 35 mV short of saturation at the lane's output common mode. |
 
 The characteristics below are held at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C). The slow corners take high-value resistors and capacitors, the fast corner low ones.
 
@@ -57,25 +57,25 @@ Every figure is at 0.5 mA of average photocurrent with the DC loop closed. Unles
 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.2 | extracted, `ac` |
-| -3 dB bandwidth (GHz) | at least 5 | 6.56 | 5.48 | 5.09 | 7.98 | extracted, `ac` |
-| -3 dB bandwidth (GHz) | | 7.24 | 6.03 | 5.64 | 8.67 | schematic, `ac --schematic` |
-| Peaking (dB) | at most 1.5 | 0.84 | 0.68 | 0.57 | 1.28 | extracted, `ac` |
-| Low cutoff (MHz) | at most 1 | 0.16 | 0.11 | 0.06 | 0.30 | extracted, `ac` |
-| Input noise, 1 kHz to 5 GHz (uA rms) | at most 3 | 2.59 | 2.43 | 2.70 | 2.55 | extracted, `noise` |
-| Input noise, whole band (uA rms) | | 3.45 | 2.90 | 3.16 | 3.82 | extracted, `noise` |
-| PRBS7 eye opening (%) | at least 60 | 93.7 | 90.0 | 83.2 | 95.6 | extracted, `eye` |
-| Peak-to-peak jitter (ps) | at most 20 | 5.5 | 15.6 | 15.5 | 1.4 | extracted, `eye` |
+| Transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.1 | extracted, `ac` |
+| -3 dB bandwidth (GHz) | at least 5 | 6.40 | 5.36 | 5.04 | 7.57 | extracted, `ac` |
+| -3 dB bandwidth (GHz) | | 6.84 | 5.79 | 5.42 | 8.06 | schematic, `ac --schematic` |
+| Peaking (dB) | at most 1.5 | 0.83 | 0.67 | 0.57 | 1.26 | extracted, `ac` |
+| Low cutoff (MHz) | at most 1 | 0.15 | 0.10 | 0.06 | 0.29 | extracted, `ac` |
+| Input noise, 1 kHz to 5 GHz (uA rms) | at most 3 | 2.60 | 2.44 | 2.70 | 2.55 | extracted, `noise` |
+| Input noise, whole band (uA rms) | | 3.36 | 2.86 | 3.14 | 3.66 | extracted, `noise` |
+| PRBS7 eye opening (%) | at least 60 | 94.8 | 87.2 | 81.2 | 96.9 | extracted, `eye` |
+| Peak-to-peak jitter (ps) | at most 20 | 6.8 | 16.4 | 16.2 | 1.5 | extracted, `eye` |
 | Bit errors, 246 judged bits | 0 | 0 | 0 | 0 | 0 | extracted, `eye` |
-| Power (mW) | at most 9.5 at tt | 8.89 | 5.51 | 5.98 | 13.3 | extracted, `eye` |
-| Booster loop phase margin (deg) | at least 50 | 60.5 | 70.4 | 80.7 | 52.2 | extracted, `loop` |
+| Power (mW) | at most 9.5 at tt | 9.26 | 5.74 | 6.23 | 13.9 | extracted, `eye` |
+| Booster loop phase margin (deg) | at least 50 | 60.3 | 70.2 | 80.6 | 52.0 | extracted, `loop` |
 | Replica booster phase margin (deg) | at least 50 | 62.7 | 71.6 | 80.7 | 54.6 | extracted, `loop` |
-| DC loop phase margin (deg) | at least 50 | 84.6 | 86.2 | 87.3 | 80.7 | extracted, `dcloop` |
+| DC loop phase margin (deg) | at least 50 | 84.7 | 86.2 | 87.4 | 80.9 | extracted, `dcloop` |
 | Bias start-up time (us) | at most 2 | 0.14 | 0.27 | 0.23 | 0.08 | extracted, `startup` |
-| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 1.02 | 0.78 | 0.72 | 1.42 | extracted, `psrr` (missed) |
-| Output offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -4.2 to 5.1 | | | | extracted, `offset`, 30 samples |
-| Output offset, loop closed, dark (mV, 3 sigma) | within 10 | -4.2 to 5.0 | | | | extracted, `offset`, 30 samples |
-| Model bandwidth against the lane (%) | at most 10 | 1.3 | 1.2 | 0.7 | 2.3 | model against extracted, `model` |
+| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.94 | 0.73 | 0.69 | 1.28 | extracted, `psrr` (missed) |
+| Output offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -5.5 to 5.8 | | | | extracted, `offset`, 30 samples |
+| Output offset, loop closed, dark (mV, 3 sigma) | within 10 | -5.6 to 5.8 | | | | extracted, `offset`, 30 samples |
+| Model bandwidth against the lane (%) | at most 10 | 1.4 | 1.3 | 1.1 | 1.4 | model against extracted, `model` |
 
 The noise rows integrate the output noise of `.noise` and divide it by the transimpedance at 100 MHz. The 5 GHz figure is the specification's row. The whole-band figure runs to the end of a sweep past 20 GHz, because the decision circuit sees the whole band, and it sets the sensitivity below.
 
@@ -93,12 +93,12 @@ We take the whole-band noise of the `noise` bench (extracted, `signoff run signo
 
 | Corner | Whole-band noise (uA rms) | OMA (uW) | OMA (dBm) | Average power at 6 dB (uW) | Average power (dBm) |
 |---|---|---|---|---|---|
-| tt | 3.45 | 96.6 | -10.2 | 80.7 | -10.9 |
-| ss_cold | 2.90 | 81.3 | -10.9 | 67.9 | -11.7 |
-| ss_hot | 3.16 | 88.5 | -10.5 | 73.9 | -11.3 |
-| ff_cold | 3.82 | 106.9 | -9.7 | 89.3 | -10.5 |
+| tt | 3.36 | 94.1 | -10.3 | 78.6 | -11.0 |
+| ss_cold | 2.86 | 80.1 | -11.0 | 66.9 | -11.7 |
+| ss_hot | 3.14 | 87.9 | -10.6 | 73.5 | -11.3 |
+| ff_cold | 3.66 | 102.5 | -9.9 | 85.6 | -10.7 |
 
-These figures hold the lane's own noise only. The limiting amplifier's noise and the eye closure from the lane's own response (opening 83 % at ss_hot) both add to the power a link needs.
+These figures hold the lane's own noise only. The limiting amplifier's noise and the eye closure from the lane's own response (opening 81 % at ss_hot) both add to the power a link needs.
 
 ## Application
 
@@ -111,17 +111,15 @@ The photodiode's anode goes to `in`. Its cathode must return to the same lane's 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | Victim bit errors | 0 | 0 | 0 | 0 | 0 | schematic, `crosstalk_eye` |
-| Victim eye opening (%) | at least 60 | 94.0 | 93.2 | 91.4 | 96.6 | schematic, `crosstalk_eye` |
-| Victim jitter (ps) | at most 20 | 3.8 | 11.4 | 12.3 | 2.3 | schematic, `crosstalk_eye` |
-| Victim eye opening (%) | at least 60 | 93.1 | 88.9 | no figure | 94.2 | extracted, `make quad-drawn`, with the next-stage copies' earlier 25 fF cross capacitors |
-| Largest coupling under the victim's transimpedance (dB) | | 54.1 | 51.9 | 50.6 | 57.2 | schematic, `crosstalk_ac` |
-| Power of four lanes (mW) | | 39.0 | 25.4 | 27.2 | 56.6 | schematic, `crosstalk_eye` |
-
-The extracted array at ss_hot gave no figure, because its operating point converged only by ngspice's transient fallback (`doc/quad.md`).
+| Victim eye opening (%) | at least 60 | 95.4 | 92.4 | 88.4 | 96.8 | schematic, `crosstalk_eye` |
+| Victim jitter (ps) | at most 20 | 5.3 | 12.7 | 13.3 | 1.5 | schematic, `crosstalk_eye` |
+| Victim eye opening (%) | at least 60 | 94.5 | 85.2 | 78.6 | 96.2 | extracted, `make quad-drawn` |
+| Largest coupling under the victim's transimpedance (dB) | | 54.4 | 52.2 | 50.9 | 57.6 | schematic, `crosstalk_ac` |
+| Power of four lanes (mW) | | 40.4 | 26.3 | 28.2 | 58.7 | schematic, `crosstalk_eye` |
 
 ## Behavioural model
 
-`model/apptia.va` is the lane's small-signal equations, compiled with OpenVAF, with its parameters taken from block simulations at each corner by the `model` bench (`doc/architecture.md`, section Behavioural model). Its bandwidth agrees with the extracted lane within 2.3 % at every corner, its peaking within 0.47 dB and its low cutoff within 2.5 %. The long runs on it, a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF, are in `doc/model_runs.md`, misses included.
+`model/apptia.va` is the lane's small-signal equations, compiled with OpenVAF, with its parameters taken from block simulations at each corner by the `model` bench (`doc/architecture.md`, section Behavioural model). Its bandwidth agrees with the extracted lane within 1.5 % at every corner, its peaking within 0.45 dB and its low cutoff within 2.4 %. The long runs on it, a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF, are in `doc/model_runs.md`, misses included.
 
 ## Plots
 

@@ -201,7 +201,7 @@ The first zero-and-pole-pair fit of stage 2 found a negative s^2 coefficient at 
 
 ## Cross capacitors on a stage driven from one side
 
-pa_stage1 carried 25 fF cross capacitors, and its comment said they cancelled the pair's Miller capacitance and that the lane lost 0.6 GHz without them. That holds for a stage driven from both sides, as the next-stage copy is. In the lane, inn sits on the replica's filtered level, so the capacitor from inp to outp sees almost no swing across it and the one from inn only loads outn. The 0.6 GHz came from removing them from the next-stage copy as well. Removing them from the lane's stage 1 alone raised the schematic lane from 5.00 to 5.24 GHz at ss_hot, and removing them from both lowered it to 4.70 GHz (`signoff sim signoff/apptia.toml ac --schematic`). Stage 1 now has none, and the next-stage copy in `benches/lane_load.sp` carries its own.
+pa_stage1 carried 25 fF cross capacitors, and its comment said they cancelled the pair's Miller capacitance and that the lane lost 0.6 GHz without them. That holds for a stage driven from both sides, as the next-stage copy is. In the lane, inn sits on the replica's filtered level, so the capacitor from inp to outp sees almost no swing across it and the one from inn only loads outn. The 0.6 GHz came from removing them from the next-stage copy as well. Removing them from the lane's stage 1 alone raised the schematic lane from 5.00 to 5.24 GHz at ss_hot, and removing them from both lowered it to 4.70 GHz (`signoff sim signoff/apptia.toml ac --schematic`). Stage 1 now has none. The next-stage copy kept its own for a while, which made it lighter than the cell it copies (below).
 
 ## Dark sink squeezed by a lower R1
 
@@ -229,8 +229,18 @@ After the gain moved to stage 2, the model peaked 0.61 dB over the lane at tt an
 
 ## Next-stage copy over-neutralised
 
-The next-stage copy is pa_stage1 with 25 fF cross capacitors, sized when its pair was 18 um a side. When stage 1 shrank to 13.6 um, its Cgd fell to about 6 fF and the same capacitors left the copy's differential input about -4 fF at a gain of 1.8, a load lighter than any real stage. The lane read 5.17 GHz at ss_hot with it. The capacitors are now 18 fF, three times the new Cgd, and the lane reads 5.09 GHz (`signoff run signoff/apptia.toml`).
+The next-stage copy was pa_stage1 with 25 fF cross capacitors, sized when its pair was 18 um a side. When stage 1 shrank to 13.6 um, its Cgd fell to about 6 fF and the same capacitors left the copy's differential input about -4 fF at a gain of 1.8, a load lighter than any real stage. The lane read 5.17 GHz at ss_hot with it. The capacitors went to 18 fF, and the lane read 5.09 GHz (`signoff run signoff/apptia.toml`).
+
+## Next-stage copy lighter than the cell it copies
+
+The outputs must drive a transistor copy of the post-amplifier's input stage, and pa_stage1 ships with no cross capacitors. The copy in `benches/lane_load.sp` still wrapped it with two 18 fF capacitors from each input to its in-phase output, which cancelled most of its pair's Miller capacitance. Every lane bench, the model's decks and the array's used that copy, so the bandwidth row was judged into a load lighter than the one the specification names. With the plain copy the extracted lane read 4.78 GHz at ss_hot, 4 % under the row (`signoff sim signoff/apptia.toml ac --corner ss_hot`). The copy is now the cell as it ships, and the post-amplifier was mended (`doc/attempts/bandwidth.md`, attempt 6): stage 2 at a tenth more current with 41 fF cross capacitors, a lower stage 1 load and the stage 1 pair in fewer, wider fingers. The lane reads 5.04 GHz at ss_hot with 57.4 dBOhm (`signoff run signoff/apptia.toml`).
+
+At ss, 85 C the lane's outputs sit near 0.77 V, about 80 mV under the core's vo, so the copy's tail is 35 mV short of saturation and it runs at 89 % of stage 1's current (an operating point of the extracted `ac` deck at ss_hot). It was 91 % before the mend. A limiting amplifier built from pa_stage1 would need its inputs shifted up or its tail redrawn, and the item is listed in `signoff/pending`.
+
+## Wider M1 fingers moved the booster's current
+
+M1 in eight 4.95 um fingers instead of eighteen of 2.2 um gave the lane 0.1 GHz at ss_hot, because the extracted netlist carries less per-finger capacitance. The wider fingers also take 20 mV less Vgs1, which R3 turns into more booster current, and more of it at the slow corner with low-value resistors than at the fast one with high-value resistors. x rose at the one and fell at the other, and the crossings' listed headroom misses for Mp2 and M2 could not both be held within a tenth by R3 (`signoff sim crossings/levels_crossings.toml op`). M1 stays in eighteen fingers.
 
 ## Extracted array at ss_hot
 
-`make quad-drawn` gave no eye figure at ss_hot after the redraw: the operating point of four extracted lanes converged only by ngspice's transient fallback, and the post refuses such a run. The cause was not found, and the case is listed in `signoff/pending`.
+`make quad-drawn` gave no eye figure at ss_hot after the redraw: the operating point of four extracted lanes converged only by ngspice's transient fallback, and the post refuses such a run. With the next-stage copy as it ships and the post-amplifier's present sizes the same run converges at every corner. The cause of the earlier fallback was not found.

@@ -12,10 +12,10 @@ The PRBS7 columns are the model's own run of the lane's eye bench pattern, for c
 
 | Corner | Opening (%) | Jitter (ps) | Bit errors | Swing (mV) | PRBS7 opening (%) | PRBS7 jitter (ps) | PRBS7 swing (mV) | Misses |
 |---|---|---|---|---|---|---|---|---|
-| tt | 87.7 | 8.2 | 0 | 94.1 | 89.5 | 6.7 | 93.7 | none |
-| ss_cold | 88.5 | 19.4 | 0 | 85.2 | 89.5 | 18.1 | 85.1 | none |
-| ss_hot | 80.8 | 17.7 | 0 | 75.3 | 81.3 | 16.8 | 75.5 | none |
-| ff_cold | 88.3 | 4.6 | 0 | 109.0 | 91.5 | 2.8 | 108.8 | none |
+| tt | 88.8 | 9.8 | 0 | 94.5 | 90.3 | 8.3 | 94.2 | none |
+| ss_cold | 84.5 | 21.0 | 0 | 85.7 | 85.6 | 19.8 | 85.7 | jitter over 20 ps |
+| ss_hot | 77.9 | 19.0 | 0 | 75.5 | 78.6 | 18.2 | 75.5 | none |
+| ff_cold | 89.5 | 4.1 | 0 | 107.2 | 92.7 | 2.1 | 106.7 | none |
 
 ## Model against transistors at the ends of the sweep
 
@@ -23,14 +23,14 @@ The lane's ac on transistors (cgff_core and pa_stage1 extracted, with the netlis
 
 | Corner | Photodiode (fF) | Lane bandwidth (GHz) | Model bandwidth (GHz) | Error (%) | Lane peaking (dB) | Model peaking (dB) |
 |---|---|---|---|---|---|---|
-| tt | 200 | 6.59 | 6.50 | 1.3 | 0.84 | 0.54 |
-| tt | 500 | 6.06 | 5.96 | 1.5 | 1.06 | 1.25 |
-| ss_cold | 200 | 5.51 | 5.44 | 1.2 | 0.68 | 0.46 |
-| ss_cold | 500 | 5.05 | 5.01 | 0.8 | 0.94 | 0.96 |
-| ss_hot | 200 | 5.11 | 5.07 | 0.7 | 0.57 | 0.26 |
-| ss_hot | 500 | 4.63 | 4.61 | 0.5 | 0.57 | 0.48 |
-| ff_cold | 200 | 8.00 | 7.85 | 1.9 | 1.28 | 0.82 |
-| ff_cold | 500 | 7.40 | 7.23 | 2.3 | 1.28 | 1.54 |
+| tt | 200 | 6.42 | 6.34 | 1.2 | 0.83 | 0.56 |
+| tt | 500 | 5.94 | 5.85 | 1.4 | 1.08 | 1.27 |
+| ss_cold | 200 | 5.39 | 5.32 | 1.3 | 0.67 | 0.56 |
+| ss_cold | 500 | 4.98 | 4.93 | 0.9 | 1.04 | 1.07 |
+| ss_hot | 200 | 5.06 | 5.01 | 1.0 | 0.57 | 0.27 |
+| ss_hot | 500 | 4.61 | 4.59 | 0.4 | 0.62 | 0.59 |
+| ff_cold | 200 | 7.58 | 7.49 | 1.2 | 1.26 | 0.80 |
+| ff_cold | 500 | 7.20 | 7.03 | 2.4 | 1.25 | 1.39 |
 
 ## Photodiode capacitance
 
@@ -38,31 +38,31 @@ Depletion capacitance from 200 to 500 fF in 50 fF steps, with the 100 fF pad. Tr
 
 | Corner | Photodiode (fF) | Zt (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Opening (%) | Jitter (ps) | Misses |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 59.75 | 6.50 | 0.54 | 90.1 | 6.3 | none |
-| tt | 250 | 59.75 | 6.43 | 0.71 | 89.2 | 7.5 | none |
-| tt | 300 | 59.75 | 6.36 | 0.86 | 88.6 | 8.9 | none |
-| tt | 350 | 59.75 | 6.25 | 1.00 | 89.0 | 10.7 | none |
-| tt | 400 | 59.75 | 6.15 | 1.08 | 89.9 | 12.7 | none |
-| tt | 450 | 59.75 | 6.05 | 1.17 | 91.2 | 15.0 | none |
-| tt | 500 | 59.75 | 5.96 | 1.25 | 92.6 | 17.3 | none |
-| ss_cold | 200 | 58.56 | 5.44 | 0.46 | 90.1 | 17.2 | none |
-| ss_cold | 250 | 58.56 | 5.37 | 0.57 | 88.1 | 19.4 | none |
-| ss_cold | 300 | 58.56 | 5.29 | 0.69 | 84.8 | 21.3 | jitter over 20 ps |
-| ss_cold | 350 | 58.56 | 5.22 | 0.77 | 81.7 | 22.7 | jitter over 20 ps |
-| ss_cold | 400 | 58.56 | 5.15 | 0.85 | 78.1 | 23.7 | jitter over 20 ps |
-| ss_cold | 450 | 58.56 | 5.08 | 0.91 | 75.1 | 24.4 | jitter over 20 ps |
-| ss_cold | 500 | 58.56 | 5.01 | 0.96 | 71.7 | 24.8 | jitter over 20 ps |
-| ss_hot | 200 | 57.45 | 5.07 | 0.26 | 83.0 | 16.2 | none |
-| ss_hot | 250 | 57.45 | 5.01 | 0.26 | 79.8 | 17.6 | none |
-| ss_hot | 300 | 57.45 | 4.92 | 0.31 | 76.8 | 18.7 | bandwidth under 5 GHz |
-| ss_hot | 350 | 57.45 | 4.83 | 0.36 | 74.0 | 19.4 | bandwidth under 5 GHz |
-| ss_hot | 400 | 57.45 | 4.75 | 0.41 | 70.6 | 19.9 | bandwidth under 5 GHz |
-| ss_hot | 450 | 57.45 | 4.68 | 0.45 | 67.2 | 20.2 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 500 | 57.45 | 4.61 | 0.48 | 64.3 | 20.4 | jitter over 20 ps, bandwidth under 5 GHz |
-| ff_cold | 200 | 61.18 | 7.85 | 0.82 | 91.8 | 2.7 | none |
-| ff_cold | 250 | 61.18 | 7.73 | 0.82 | 90.7 | 2.9 | none |
-| ff_cold | 300 | 61.18 | 7.62 | 1.01 | 90.1 | 3.0 | none |
-| ff_cold | 350 | 61.18 | 7.51 | 1.20 | 87.8 | 3.4 | none |
-| ff_cold | 400 | 61.18 | 7.41 | 1.36 | 86.4 | 3.9 | none |
-| ff_cold | 450 | 61.18 | 7.32 | 1.43 | 85.4 | 4.8 | none |
-| ff_cold | 500 | 61.18 | 7.23 | 1.54 | 84.7 | 5.5 | peaking over 1.5 dB |
+| tt | 200 | 59.71 | 6.34 | 0.56 | 90.5 | 7.7 | none |
+| tt | 250 | 59.71 | 6.26 | 0.70 | 89.8 | 9.2 | none |
+| tt | 300 | 59.71 | 6.17 | 0.83 | 89.4 | 11.0 | none |
+| tt | 350 | 59.71 | 6.08 | 0.96 | 89.3 | 12.8 | none |
+| tt | 400 | 59.71 | 6.00 | 1.08 | 90.6 | 15.0 | none |
+| tt | 450 | 59.71 | 5.93 | 1.18 | 91.8 | 17.4 | none |
+| tt | 500 | 59.71 | 5.85 | 1.27 | 93.4 | 19.6 | none |
+| ss_cold | 200 | 58.56 | 5.32 | 0.56 | 86.8 | 18.9 | none |
+| ss_cold | 250 | 58.56 | 5.26 | 0.67 | 83.8 | 21.0 | jitter over 20 ps |
+| ss_cold | 300 | 58.56 | 5.20 | 0.77 | 81.0 | 22.7 | jitter over 20 ps |
+| ss_cold | 350 | 58.56 | 5.14 | 0.86 | 77.2 | 24.1 | jitter over 20 ps |
+| ss_cold | 400 | 58.56 | 5.08 | 0.94 | 74.5 | 25.0 | jitter over 20 ps |
+| ss_cold | 450 | 58.56 | 5.02 | 1.01 | 71.0 | 25.7 | jitter over 20 ps |
+| ss_cold | 500 | 58.56 | 4.93 | 1.07 | 68.2 | 26.2 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 200 | 57.42 | 5.01 | 0.27 | 80.0 | 17.6 | none |
+| ss_hot | 250 | 57.42 | 4.94 | 0.35 | 76.8 | 18.9 | bandwidth under 5 GHz |
+| ss_hot | 300 | 57.42 | 4.86 | 0.41 | 73.8 | 19.9 | bandwidth under 5 GHz |
+| ss_hot | 350 | 57.42 | 4.79 | 0.47 | 71.1 | 20.6 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 400 | 57.42 | 4.72 | 0.52 | 67.7 | 21.1 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 450 | 57.42 | 4.65 | 0.56 | 64.3 | 21.4 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 500 | 57.42 | 4.59 | 0.59 | 61.9 | 21.9 | jitter over 20 ps, bandwidth under 5 GHz |
+| ff_cold | 200 | 61.10 | 7.49 | 0.80 | 93.3 | 1.8 | none |
+| ff_cold | 250 | 61.10 | 7.43 | 0.80 | 91.3 | 2.6 | none |
+| ff_cold | 300 | 61.10 | 7.36 | 0.80 | 89.7 | 3.4 | none |
+| ff_cold | 350 | 61.10 | 7.28 | 0.94 | 88.7 | 4.1 | none |
+| ff_cold | 400 | 61.10 | 7.21 | 1.10 | 87.5 | 4.9 | none |
+| ff_cold | 450 | 61.10 | 7.13 | 1.25 | 86.4 | 5.7 | none |
+| ff_cold | 500 | 61.10 | 7.03 | 1.39 | 85.5 | 6.3 | none |

@@ -47,23 +47,23 @@ Every figure below is from `signoff sim signoff/apptia_quad.toml BENCH --corner 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | Bit errors, lane 2 | 0 | 0 | 0 | 0 | 0 | schematic |
-| Eye opening, lane 2 (%) | at least 60 | 94.0 | 93.2 | 91.4 | 96.6 | schematic |
-| Jitter, lane 2 (ps) | at most 20 | 3.8 | 11.4 | 12.3 | 2.3 | schematic |
-| Ground bounce of lane 2 against the board (mV pp) | printed | 12.4 | 7.8 | 5.2 | 18.4 | schematic |
-| Supply across lane 2 (mV pp) | printed | 3.0 | 2.8 | 2.8 | 3.2 | schematic |
-| Power of the four lanes (mW) | printed | 39.0 | 25.4 | 27.2 | 56.6 | schematic |
-| Largest coupling to lane 2 (dBOhm) | printed | 5.3 | 6.3 | 6.4 | 3.6 | schematic |
+| Eye opening, lane 2 (%) | at least 60 | 95.4 | 92.4 | 88.4 | 96.8 | schematic |
+| Jitter, lane 2 (ps) | at most 20 | 5.3 | 12.7 | 13.3 | 1.5 | schematic |
+| Ground bounce of lane 2 against the board (mV pp) | printed | 4.5 | 2.6 | 1.9 | 8.3 | schematic |
+| Supply across lane 2 (mV pp) | printed | 2.9 | 2.8 | 2.8 | 3.1 | schematic |
+| Power of the four lanes (mW) | printed | 40.4 | 26.3 | 28.2 | 58.7 | schematic |
+| Largest coupling to lane 2 (dBOhm) | printed | 4.9 | 6.0 | 6.2 | 3.2 | schematic |
 | Its frequency (GHz) | printed | 0.50 | 0.46 | 0.46 | 0.55 | schematic |
-| Its ratio to lane 2's transimpedance (dB) | printed | -54.1 | -51.9 | -50.6 | -57.2 | schematic |
-| Lane 2's transimpedance at 100 MHz (dBOhm) | printed | 59.4 | 58.2 | 57.1 | 60.8 | schematic |
-| Bit errors, lane 2 | 0 | 0 | 0 | no figure | 0 | extracted |
-| Eye opening, lane 2 (%) | at least 60 | 93.1 | 88.9 | no figure | 94.2 | extracted |
-| Jitter, lane 2 (ps) | at most 20 | 6.9 | 17.2 | no figure | 2.1 | extracted |
-| Ratio of the largest coupling to lane 2's transimpedance (dB) | printed | -55.4 | -53.0 | -51.5 | -59.0 | extracted |
+| Its ratio to lane 2's transimpedance (dB) | printed | -54.4 | -52.2 | -50.9 | -57.6 | schematic |
+| Lane 2's transimpedance at 100 MHz (dBOhm) | printed | 59.4 | 58.2 | 57.0 | 60.7 | schematic |
+| Bit errors, lane 2 | 0 | 0 | 0 | 0 | 0 | extracted |
+| Eye opening, lane 2 (%) | at least 60 | 94.5 | 85.2 | 78.6 | 96.2 | extracted |
+| Jitter, lane 2 (ps) | at most 20 | 7.8 | 16.8 | 16.3 | 2.0 | extracted |
+| Ratio of the largest coupling to lane 2's transimpedance (dB) | printed | -55.6 | -53.1 | -51.6 | -59.2 | extracted |
 
-The extracted rows come from the last `make quad-drawn`, run before the next-stage copies' cross capacitors went from 25 to 18 fF (DR49), and a rerun was not made. The extracted eye at ss_hot gave no figure: its operating point converged only by ngspice's transient fallback, so the post refused the run (`make quad-drawn`). It is listed in `signoff/pending` as `quad_drawn_ss_hot`. For comparison, the single lane (`signoff run signoff/apptia.toml`) opens 93.7, 90.0, 83.2 and 95.6 % extracted, with 5.5, 15.6, 15.5 and 1.4 ps of jitter. The aggressors cost the victim at most 1.8 points of opening extracted, and 0.4 ps of jitter at ss_cold. The supply reaches lane 2 about 25 mV low (1.175 V across it at tt), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
+The extracted rows come from `make quad-drawn` on the lane as it now stands. Every corner's operating point converged, ss_hot included, where a run on an earlier drawing had needed ngspice's transient fallback and gave no figure. For comparison, the single lane (`signoff run signoff/apptia.toml`) opens 94.8, 87.2, 81.2 and 96.9 % extracted, with 6.8, 16.4, 16.2 and 1.5 ps of jitter. The aggressors cost the victim at most 2.6 points of opening extracted (ss_hot), and 1.0 ps of jitter at most (tt). The supply reaches lane 2 about 27 mV low (1.173 V across it at tt, extracted), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
 
-Since the gain moved from the core's R1 to pa_stage2, the coupling near 0.5 MHz is about 9 dB higher against the victim's own transimpedance than before (-50.6 dB at ss_hot on the schematics, against -59.4 dB), still far under the victim's signal: three aggressors of 400 uA pp in the worst alignment move its output by at most 3 x 0.4 mA x 2.1 ohm = 2.5 mV, about 3 % of its 71 mV swing at ss_hot.
+Since the gain moved from the core's R1 to pa_stage2, the coupling near 0.5 MHz is about 9 dB higher against the victim's own transimpedance than before (-50.9 dB at ss_hot on the schematics, against -59.4 dB), still far under the victim's signal: three aggressors of 400 uA pp in the worst alignment move its output by at most 3 x 0.4 mA x 2.0 ohm = 2.4 mV, about 3 % of its 72 mV swing at ss_hot.
 
 Most of the remaining coupling peaks near 0.5 MHz, below the victim's band, where the DC loops and the 80 MHz pd_bias corner let some photocurrent return through the supply. The three aggressors couple within 0.4 dB of each other.
 

@@ -16,3 +16,7 @@ The peak near 6 GHz comes from the core's output node, whose supply response is 
 ## After the gain moved to stage 2
 
 Moving gain from R1 to pa_stage2 raised the figure to 1.02 V/V at tt, 0.78 at ss_cold, 0.72 at ss_hot and 1.42 at ff_cold (`signoff run signoff/apptia.toml`, cgff_core and pa_stage1 extracted). The tracking node was swept again on the extracted lane, with stage 2's cross capacitors then at 35 fF and the next-stage copy's at 25 fF (1.09 V/V at tt with the node as it is): its capacitor at 7, 10 and 12 um gave 1.65, 1.26 and 1.83 V/V at tt, and its rppd shortened as R1 was (8.16 um) gave 1.28 V/V. The 8.5 um capacitor and 9.6 um rppd stay, and the row stays open with its best figure from attempt 2.
+
+## Into the next-stage copy as it ships
+
+With the next-stage copy as it ships and the post-amplifier of `doc/attempts/bandwidth.md`, attempt 6, `signoff run signoff/apptia.toml` gives 0.94 V/V at tt, 0.73 at ss_cold, 0.69 at ss_hot and 1.28 at ff_cold. Nothing was changed for the supply rejection itself, and the row stays open.
