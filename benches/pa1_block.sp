@@ -5,9 +5,8 @@
 
 vdd vdd 0 {vdd}
 
-* bias for the stage and for its loads
+* bias for the stage
 xbias vbn vbp vg2 xr vbt vbo vbs vdd 0 bias_gen
-xbias_load vbn_load vbp_load vg2_load xr_load vbt_load vbo_load vbs_load vdd 0 bias_gen
 
 * core output level and R1
 vlevel vdd level dc 0.25
@@ -22,7 +21,7 @@ xdut inp inn o1p o1n vbt vdd 0 pa_stage1
 
 * stage 2 and its own load copy
 xpa2 o1p o1n o2p o2n vbt vdd 0 pa_stage2
-xload o2p o2n o3p o3n vbt_load vdd 0 pa_stage1
+xload o2p o2n vdd 0 lane_load
 
 .control
 set num_threads=1

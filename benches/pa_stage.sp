@@ -7,9 +7,8 @@
 vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 
-* lane bias and the load's own bias
+* lane bias
 xbias vbn vbp vg2 xr vbt vbo vbs vdd 0 bias_gen
-xbias_load vbn_load vbp_load vg2_load xr_load vbt_load vbo_load vbs_load vdd_load 0 bias_gen
 
 * core output and replica reference at vdd less I1 R1, which the lane holds at 0.20 to 0.33 V
 * (`op`). 0.24 V lies above the slow corners' 0.20 to 0.22 V, where the tails are tightest.
@@ -26,7 +25,7 @@ xpa1 vo ref o1p o1n vbt vdd 0 pa_stage1
 xpa2 o1p o1n outp outn vbt vdd 0 pa_stage2
 
 * load: next-stage copy on its own supply
-xload outp outn load_outp load_outn vbt_load vdd_load 0 pa_stage1
+xload outp outn vdd_load 0 lane_load
 
 * DC loop sense filter inputs
 * The first resistor and capacitor of each filter, as drawn in dc_loop, with its 2 fF stub. The

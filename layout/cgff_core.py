@@ -534,6 +534,25 @@ for x_tab in (x_r1 - 3.0, ring_right - 5.0, ring_right + 10.0):
 
 for row in em_rows:
     print(row)
+
+# Gate resistance, which the capacitance-only extraction leaves out
+# Salicided GatPoly is taken at 7 ohm a square. A finger contacted at one end acts as a third
+# of its resistance, a bar fed at both ends as a twelfth. gm at ff, 0 C, 1.32 V, from the
+# schematic operating point at 0.5 mA.
+POLY_OHM_SQ = 7.0
+GM_FF_MS = {"M1": 11.6, "M2": 8.8, "M3": 6.9, "M4": 27.6, "Mp2": 8.0}
+for name, spec, dev in (("M1", M1, m1), ("M2", M2, m2), ("M3", M3, m3), ("M4", M4, m4), ("Mp2", MP2, mp2)):
+    finger = spec["w"] / spec["ng"]
+    r_gate = POLY_OHM_SQ * finger / spec["l"] / 3 / spec["ng"]
+    how = "each finger contacted at one end"
+    if name in ("M4", "Mp2"):
+        # fingers joined by a 0.24 um bar along one side, the bar contacted at its two ends
+        bar = dev["active"].width() + 0.9
+        r_gate += POLY_OHM_SQ * bar / 0.24 / 12
+        how = "fingers on a bar contacted at both ends"
+    print(f"{name} gate: {spec['ng']} fingers of {finger:.2f} um, {how}, "
+          f"{r_gate:.1f} ohm, gm Rg {GM_FF_MS[name] * 1e-3 * r_gate:.2f} at ff_cold")
+
 layout.write(gds)
 bbox = top.dbbox()
 print("cgff_core: %.2f x %.2f um" % (bbox.width(), bbox.height()))

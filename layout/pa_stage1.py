@@ -143,7 +143,10 @@ TAIL_STRAP_WIDTH = width_for(TAIL_MA / 2, "Metal3")
 TAIL_BUS_WIDTH = width_for(TAIL_MA / 2, "Metal2")
 SUPPLY_STRAP_WIDTH = width_for(SIDE_MA, "Metal2")
 
-# pair sources to the tail bus, 0.22 mA a strip
+# pair sources to the tail bus, one via a strip
+# The pair's strips and vias were sized for eight 1.7 um fingers a side, 0.22 mA a strip at
+# ff_cold. With four 3.4 um fingers the inner strips carry 0.46 mA, over the via and Metal1
+# limits, and the pair still waits to be restrapped for it.
 for strip in sources:
     via("Metal1", "Metal2", strip.center().x, TAIL_BUS_Y)
 bus_end = strap_x + TAIL_STRAP_WIDTH / 2
@@ -162,7 +165,7 @@ for side in (-1, 1):
     box("Cont", x - 0.08, contact_y - 0.08, x + 0.08, contact_y + 0.08)
     box("Metal1", x - side * 0.08, contact_y - 0.13, side * tap_x, contact_y + 0.13)
 
-# pair drains out to their own rail, 0.22 mA a strip
+# pair drains out to their own rail, one via a strip
 for strip, device in drains:
     net = DRAIN[device]
     x, y = strip.center().x, OUT_Y[net]
@@ -323,6 +326,26 @@ for net in ("outn", "outp", "inp", "inn"):
 label("Metal1", "vdd", vdd_box)
 label("Metal2", "vbt", vbt_box)
 label("Metal2", "vss", vss_box)
+
+# Branch currents per strip, at ff_cold with 5 % for 85 C
+# Each inner strip of the pair serves two fingers.
+finger_ma = SIDE_MA / PAIR_NG * HOT
+print("pair drain strips: %.2f mA each, against 0.36 mA in 0.16 um of Metal1 and 0.40 mA in its "
+      "one via to the rail" % (2 * finger_ma))
+print("pair inner source strips: %.2f mA each, against 0.40 mA in its one via to the tail bus"
+      % (2 * finger_ma))
+print("tail: %.2f mA each way, Metal2 bus %.2f um and Metal3 straps %.2f um"
+      % (TAIL_MA / 2 * HOT, TAIL_BUS_WIDTH, TAIL_STRAP_WIDTH))
+
+# Gate resistance, which the capacitance-only extraction leaves out
+# Salicided GatPoly is taken at 7 ohm a square, and every finger is contacted at one end,
+# which acts as a third of its resistance. gm at ff, 0 C, 1.32 V, schematic operating point.
+POLY_OHM_SQ = 7.0
+for name, width, length, fingers, gm_ms in (("pair, each side", PAIR_W, PAIR_L, PAIR_NG, 6.2),
+                                            ("tail", TAIL_W, TAIL_L, TAIL_NG, 32.1)):
+    r_gate = POLY_OHM_SQ * width / fingers / length / 3 / fingers
+    print("%s gate: %d fingers of %.2f um, %.1f ohm, gm Rg %.2f at ff_cold"
+          % (name, fingers, width / fingers, r_gate, gm_ms * 1e-3 * r_gate))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

@@ -77,7 +77,7 @@ The input noise is the output noise integrated from 1 kHz to 5 GHz, divided by t
 
 The dark sink row is a 3-sigma row whose limit binds its lower end, so it quotes the mean less 3 sigma (the upper ends are 425, 308, 319 and 578 uA).
 
-Every lane bench loads the outputs with a copy of pa_stage1 as it ships, on its own bias and supply (`benches/lane_load.sp`). The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 6.84 GHz at tt, 5.79 GHz at ss_cold, 5.42 GHz at ss_hot and 8.06 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 6 to 7 %. The bandwidth row holds with 0.8 % to spare at ss_hot (`doc/attempts/bandwidth.md`). The supply rejection stays open (`doc/attempts/supply_rejection.md`). Both drawn cells pass DRC and LVS, and their scripts size every strap and via array for its current at ff_cold. cgff_core takes 13,250 um2, most of it decoupling, and pa_stage1 880 um2.
+Every lane bench loads the outputs with a copy of pa_stage1 as it ships, on its own bias and supply (`benches/lane_load.sp`). The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 6.84 GHz at tt, 5.79 GHz at ss_cold, 5.42 GHz at ss_hot and 8.06 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 6 to 7 %. The bandwidth row holds with 0.8 % to spare at ss_hot (`doc/attempts/bandwidth.md`). The supply rejection stays open (`doc/attempts/supply_rejection.md`). Both drawn cells pass DRC and LVS, and their scripts size their straps and via arrays for the current at ff_cold, except pa_stage1's pair strips, which carry 0.46 mA through one via since the pair went to four fingers a side (listed as `pa1_pair_straps`). Each script prints its devices' effective gate resistance with gm Rg; M4's is 2.4 at ff_cold (listed as `gate_resistance`). cgff_core takes 13,250 um2, most of it decoupling, and pa_stage1 880 um2.
 
 The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), giving pa_stage2's tail half its fingers (`pa2_tail_halved`, caught by the model's own transimpedance row), and dropping one of pa_stage1's loads onto the other output's rail in its layout script (`pa1_load_to_outn`, LVS).
 

@@ -36,14 +36,14 @@ The columns tt and ff_cold are at 0 C, and ss_hot at 85 C, as the headroom rows 
 
 A stage's gain is gm/ID times its load drop, and at 1.08 V the drop plus the pair's Vgs plus the tail's Vdsat must fit under vo (stage 1) or under the stage 1 output level (stage 2). A pair at 75 uA/um (gm/ID 6.3) needs 0.77 V of Vgs at ss, 0 C, which leaves no drop at all, so the first lane's tails fell out of saturation at the slow corners. The pairs now run near 47 uA/um. Every tail is saturated at every corner and both temperatures, so the stage currents are the bias's.
 
-The gain sits mostly in stage 2. vo is the lane's slowest node, since it carries M1's drain, R1 and stage 1's input, so R1 is 272 Ohm and stage 1 is small, with a low load. Stage 2 runs at 2.7 mA with 281 Ohm loads, because its outputs carry fixed loads (the next stage and the DC loop's sensing) that a lower load drives faster, and current there buys gain at almost no bandwidth. M1 carries a fifth more current than at the first budget, which keeps the input's impedance as R1 falls. Stage 1 is driven from one side, since inn sits on the replica's filtered level, so cross capacitors would only load vo and outn, and it has none. Stage 2 is driven from both sides, and its 41 fF cross capacitors over-neutralise it, so stage 1's outputs, the lane's most sensitive nodes (26 MHz lost a femtofarad at ss_hot), see part of its Cgs taken back as well.
+The gain sits mostly in stage 2. vo is the lane's slowest node, since it carries M1's drain, R1 and stage 1's input, so R1 is 272 Ohm and stage 1 is small, with a low load. Stage 2 runs at 2.7 mA with 281 Ohm loads, because its outputs carry fixed loads (the next stage and the DC loop's sensing) that a lower load drives faster, and current there buys gain at almost no bandwidth. M1 carries a fifth more current than at the first budget, which keeps the input's impedance as R1 falls. Stage 1 is driven from one side, since inn sits on the replica's filtered level, so cross capacitors would only load vo and outn, and it has none. Stage 2 is driven from both sides, and its 41 fF cross capacitors over-neutralise it, so stage 1's outputs, the lane's most sensitive nodes (26 MHz lost a femtofarad at ss_hot, `doc/attempts/bandwidth.md`, attempt 6), see part of its Cgs taken back as well.
 
 | Stage | Pair | Tail at tt | Load | Gain at tt | Cross capacitors |
 |---|---|---|---|---|---|
 | pa_stage1 | 13.6 um a side in 4 fingers | 1.29 mA | 384 Ohm | 1.72 | none |
 | pa_stage2 | 27.5 um a side in 11 fingers | 2.70 mA | 281 Ohm | 2.38 | 41 fF |
 
-The outputs drive the next stage's input, a copy of pa_stage1 as it ships (`benches/lane_load.sp`), with its own bias on its own supply and no neutralisation, so its pair's Miller capacitance loads each output in full. pa_stage1's gain therefore sets the load on vo and on the lane outputs alike. At ss, 85 C the outputs sit at 0.77 V, about 80 mV under vo, and the copy's tail runs 35 mV short of saturation at 89 % of stage 1's current, which `signoff/pending` lists.
+The outputs drive the next stage's input, a copy of pa_stage1 as it ships (`benches/lane_load.sp`), with its own bias on its own supply and no neutralisation, so its pair's Miller capacitance loads each output in full. pa_stage1's gain therefore sets the load on vo and on the lane outputs alike. At ss, 85 C the outputs sit at 0.77 V, about 80 mV under vo, and the copy's tail runs 35 mV short of saturation at 89 % of stage 1's current (an operating point of the extracted `ac` deck at ss_hot), which `signoff/pending` lists.
 
 The tails use 8 um fingers, because the extracted netlist has one device a finger, and 328 fingers in each copy of pa_stage1 made one eye run take over ten minutes.
 
@@ -75,7 +75,7 @@ Most of what is left is the kit's own source and drain strips and M4's drain dif
 
 ## Drawing
 
-Both cells are drawn for each branch's current at ff_cold by the kit's limits (0.4 mA a via, 0.3 mA a contact, 1 to 2 mA/um of line), and the core's script prints every strap with its current and limit and stops if one is over, while pa_stage1's sizes each strap from its current. Every gate finger of M1 to M3 is contacted beside its drain under a Metal1 strap, and Mp2's and M4's bars are contacted at both ends. A ptap ring surrounds M1 to M3 at 2 um from their gate straps, and taps sit 0.5 um from each end of the pa_stage1 pair. The pair's dummies are poly lines tied to those taps, because a shorted dummy transistor carried the tail's diffusion a second time in the extracted netlist. cgff_core takes 13,250 um2 and pa_stage1 880 um2.
+Both cells are drawn for each branch's current at ff_cold by the kit's limits (0.4 mA a via, 0.3 mA a contact, 1 to 2 mA/um of line), and the core's script prints every strap with its current and limit and stops if one is over, while pa_stage1's sizes its tail straps from their current and prints its pair's strip currents. The pair's strips and vias were sized for eight fingers a side, and with four they carry 0.46 mA against 0.40 mA a via and 0.36 mA of narrow Metal1, which `signoff/pending` lists. Every gate finger of M1 to M3 is contacted beside its drain under a Metal1 strap, and Mp2's and M4's bars are contacted at both ends. Both scripts print each device's effective gate resistance and gm Rg at ff_cold: M4's bar gives 88 Ohm and gm Rg 2.4 (`make layout`), over the 0.1 that a device on the input should keep, and Mp2's 0.20. The rest stay at 0.09 or under. A ptap ring surrounds M1 to M3 at 2 um from their gate straps, and taps sit 0.5 um from each end of the pa_stage1 pair. The pair's dummies are poly lines tied to those taps, because a shorted dummy transistor carried the tail's diffusion a second time in the extracted netlist. cgff_core takes 13,250 um2 and pa_stage1 880 um2.
 
 ## Behavioural model
 

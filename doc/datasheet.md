@@ -34,7 +34,7 @@ The power by block is from `signoff sim signoff/apptia_levels.toml power --corne
 | Pin | Direction | Function |
 |---|---|---|
 | in | input | photodiode anode. The photocurrent flows into this pin. |
-| outp, outn | output | differential output. outp rises with the photocurrent. Drives one pa_stage1 input. Common mode 0.83 V at tt and 0 C, 0.77 V at ss, 85 C. |
+| outp, outn | output | differential output. outp rises with the photocurrent. Drives one pa_stage1 input. Common mode 0.83 V at tt and 0 C, 0.77 V at ss, 85 C (`signoff run signoff/apptia_levels.toml`, `op`). |
 | dcl_en | input | at vdd the DC cancellation loop is closed. At 0 it is open and the sink stands at 240 uA. |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
@@ -47,7 +47,7 @@ The power by block is from `signoff sim signoff/apptia_levels.toml power --corne
 | Temperature | 0 to 85 C |
 | Average photocurrent | 0 to 1 mA (the sink reaches 1 mA at ss, 85 C) |
 | Photodiode | 220 fF of depletion capacitance and 100 fF of pad, on the `in` pin |
-| Output load | one pa_stage1 input on each output pair, with no neutralisation, biased from its own supply. At ss, 85 C its tail runs 35 mV short of saturation at the lane's output common mode. |
+| Output load | one pa_stage1 input on each output pair, with no neutralisation, biased from its own supply. At ss, 85 C its tail runs 35 mV short of saturation at the lane's output common mode (operating point of the extracted `ac` deck). |
 
 The characteristics below are held at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C). The slow corners take high-value resistors and capacitors, the fast corner low ones.
 

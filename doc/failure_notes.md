@@ -241,6 +241,14 @@ At ss, 85 C the lane's outputs sit near 0.77 V, about 80 mV under the core's vo,
 
 M1 in eight 4.95 um fingers instead of eighteen of 2.2 um gave the lane 0.1 GHz at ss_hot, because the extracted netlist carries less per-finger capacitance. The wider fingers also take 20 mV less Vgs1, which R3 turns into more booster current, and more of it at the slow corner with low-value resistors than at the fast one with high-value resistors. x rose at the one and fell at the other, and the crossings' listed headroom misses for Mp2 and M2 could not both be held within a tenth by R3 (`signoff sim crossings/levels_crossings.toml op`). M1 stays in eighteen fingers.
 
+## Pair straps sized for the old finger count
+
+layout/pa_stage1.py sized the pair's drain vias for a quarter of a side's current and gave each source strip one via, which held for eight 1.7 um fingers a side (0.22 mA a strip at ff_cold). When the pair went to four 3.4 um fingers a side the inner strips came to 0.46 mA, over the kit's 0.40 mA a via and 0.36 mA for 0.16 um of Metal1, and DRC and LVS, which check no current, passed. The script now prints the strip currents from the finger count, and the restrapping is listed as `pa1_pair_straps`.
+
+## Model bench lost an echo to an ngspice note
+
+The model bench stopped at tt with "core.sp printed no vo_v": ngspice's note on dynamic gmin stepping went to stderr, which shared the log with stdout, and landed inside the echoed line. The block decks now write stdout and stderr to separate files, read the echoes from stdout alone and search both for errors.
+
 ## Extracted array at ss_hot
 
 `make quad-drawn` gave no eye figure at ss_hot after the redraw: the operating point of four extracted lanes converged only by ngspice's transient fallback, and the post refuses such a run. With the next-stage copy as it ships and the post-amplifier's present sizes the same run converges at every corner. The cause of the earlier fallback was not found.
