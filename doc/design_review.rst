@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the specification, the locked limits and the plan. The first review (DR1 to DR12) reworked the plan. The second (DR13 to DR16) came after, and its cases were checked against the first-cut circuits. DR17 to DR24 were found by measuring the first lane at every corner. The change that fixed them (the bias and level plan in ``doc/architecture.md``) was reviewed again by a reviewer who had no part in it, working cases by hand and single-device sweeps, and DR25 to DR31 are what that review showed. The behavioural model and the four-lane array were added to the plan later and reviewed the same way, by a reviewer who had only the specification, the limits, the revised plan and the model source, and DR32 to DR38 are what that review showed. DR39 to DR50 were found by measuring the signed-off lane again (what-if runs on a copy, and a read of both drawings and their extracted netlists), and each is covered by the work that followed. Each case below has the test or run that covers it and the figure that run gave, from ``signoff run`` on the configuration named, with cgff_core and pa_stage1 extracted in ``signoff/apptia.toml`` and on the schematics in ``signoff/apptia_levels.toml``.
+The plan was reviewed twice before design work, by reviewers who had only the specification, the locked limits and the plan. The first review (DR1 to DR12) reworked the plan. The second (DR13 to DR16) came after, and its cases were checked against the first-cut circuits. DR17 to DR24 were found by measuring the first lane at every corner. The change that fixed them (the bias and level plan in ``doc/architecture.md``) was reviewed again by a reviewer who had no part in it, working cases by hand and single-device sweeps, and DR25 to DR31 are what that review showed. The behavioural model and the four-lane array were added to the plan later and reviewed the same way, by a reviewer who had only the specification, the limits, the revised plan and the model source, and DR32 to DR38 are what that review showed. DR39 to DR51 were found by measuring the signed-off lane again (what-if runs on a copy, and a read of both drawings and their extracted netlists), and each is covered by the work that followed. Each case below has the test or run that covers it and the figure that run gave, from ``signoff run`` on the configuration named, with cgff_core and pa_stage1 extracted in ``signoff/apptia.toml`` and on the schematics in ``signoff/apptia_levels.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,8 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - high
      - Plain copy, lane mended (attempt 6).
      - ``ac`` row ``bandwidth``: 5.04 GHz at ss_hot, extracted.
+   * - DR51
+     - The datasheet let 0.5 mA rows stand for 1 mA, quoted the closed loop's sink for the open loop, and put the array's coupling below its band.
+     - medium
+     - Documents corrected.
+     - ``ac`` at 1 mA, by hand: 4.97 GHz ss_hot, 1.56 dB ff_cold.

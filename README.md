@@ -24,7 +24,7 @@ A quarter-scale replica of the core sets the reference level through a 5 MHz low
 |---|---|---|
 | in | input | photodiode anode; the photocurrent flows into this pin |
 | outp, outn | output | differential output; outp rises with the photocurrent |
-| dcl_en | input | at vdd the DC cancellation loop is closed; at 0 it is open and the sink stands at 240 uA |
+| dcl_en | input | at vdd the DC cancellation loop is closed; at 0 it is open, and the sink's gate is held at a fixed bias level |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 

@@ -99,6 +99,6 @@ The model carries what is too long for transistors: the PRBS15 eye and the photo
 
 `cells/apptia_quad.sp` places four lanes side by side at a 250 um pitch, the pitch of a photodiode array on a fibre ribbon. Each lane keeps its own bias generator, so no bias node is shared, and brings its own vdd and vss taps out. The supply network a user would have (one vdd and one vss pad beside lane 0, 1 nH bond wires, 51 pF of pad decoupling, TopMetal2 rails of 0.14 ohm a lane pitch) is a bench subcircuit, `benches/quad_supply.sp`. The inner lane farther from the pads, lane 2, is the victim.
 
-Each lane also gets `pd_bias`, which feeds its photodiode's cathode from the lane's vdd through 100 ohm and decouples it to the lane's own vss with 25 pF. The photocurrent's signal then returns to the lane it left, on chip. With the cathodes on a bias on the board instead (`signoff sim signoff/apptia_quad.toml crosstalk_eye` on the schematics, before `pd_bias`), every aggressor's 400 uA pp returned through the one ground bond wire, the chip's ground moved 46 to 68 mV pp against the board, and that bounce reached the victim's input through its 220 fF. The victim's eye closed at every corner and the coupling from an aggressor's input to the victim's output came within 4 dB of the victim's own transimpedance at tt. With `pd_bias` the coupling is 59 to 67 dB below it at every corner (`crosstalk_ac`, schematic and extracted, in `doc/quad.md`).
+Each lane also gets `pd_bias`, which feeds its photodiode's cathode from the lane's vdd through 100 ohm and decouples it to the lane's own vss with 25 pF. The photocurrent's signal then returns to the lane it left, on chip. With the cathodes on a bias on the board instead (`signoff sim signoff/apptia_quad.toml crosstalk_eye` on the schematics, before `pd_bias`), every aggressor's 400 uA pp returned through the one ground bond wire, the chip's ground moved 46 to 68 mV pp against the board, and that bounce reached the victim's input through its 220 fF. The victim's eye closed at every corner and the coupling from an aggressor's input to the victim's output came within 4 dB of the victim's own transimpedance at tt. With `pd_bias` the coupling is 51 to 59 dB below it at every corner (`crosstalk_ac`, schematic and extracted, in `doc/quad.md`).
 
 The crosstalk benches run in `signoff/apptia_quad.toml` on the schematics. The victim's PRBS7 eye (0.5 mA average, 100 uA peak-to-peak) is judged while lanes 0, 1 and 3 run PRBS9, PRBS11 and PRBS10 from fixed seeds at 1 mA average and 400 uA peak-to-peak, and its rows mirror the specification's eye rows at every corner. The ac bench prints the coupling from each aggressor's input to the victim's differential output. The schematic lane opens wider than the drawn one, so `quad/apptia_quad_drawn.toml` runs the same benches with cgff_core and pa_stage1 extracted in every lane and load, outside CI (`make quad-drawn`), because four extracted lanes take 11 minutes a corner alone and over 30 with the corners sharing the machine. Both sets of figures are in `doc/quad.md`.

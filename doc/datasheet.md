@@ -35,7 +35,7 @@ The power by block is from `signoff sim signoff/apptia_levels.toml power --corne
 |---|---|---|
 | in | input | photodiode anode. The photocurrent flows into this pin. |
 | outp, outn | output | differential output. outp rises with the photocurrent. Drives one pa_stage1 input. Common mode 0.83 V at tt and 0 C, 0.77 V at ss, 85 C (`signoff run signoff/apptia_levels.toml`, `op`). |
-| dcl_en | input | at vdd the DC cancellation loop is closed. At 0 it is open and the sink stands at 240 uA. |
+| dcl_en | input | at vdd the DC cancellation loop is closed. At 0 it is open, and the sink's gate is held at a fixed bias level. |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
@@ -53,7 +53,7 @@ The characteristics below are held at four corners: tt (1.2 V, 27 C), ss_cold (1
 
 ## Characteristics
 
-Every figure is at 0.5 mA of average photocurrent with the DC loop closed. Unless the table says otherwise, it comes from `signoff run signoff/apptia.toml` with cgff_core and pa_stage1 extracted (capacitance only) and the other blocks on their schematics with estimated wire loads.
+Every figure is at 0.5 mA of average photocurrent with the DC loop closed. Unless the table says otherwise, it comes from `signoff run signoff/apptia.toml` with cgff_core and pa_stage1 extracted (capacitance only) and the other blocks on their schematics with estimated wire loads. At 1 mA the bandwidth falls under 5 GHz at ss_hot (4.97 GHz), and the DC loop's hump near 2 MHz takes the peaking over 1.5 dB at ff_cold (1.56 dB). These two figures are the extracted `ac` decks of `signoff sim signoff/apptia.toml ac --corner ss_hot` and `--corner ff_cold`, rerun by hand with the photocurrent at 1 mA.
 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -76,6 +76,8 @@ Every figure is at 0.5 mA of average photocurrent with the DC loop closed. Unles
 | Output offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -5.5 to 5.8 | | | | extracted, `offset`, 30 samples |
 | Output offset, loop closed, dark (mV, 3 sigma) | within 10 | -5.6 to 5.8 | | | | extracted, `offset`, 30 samples |
 | Model bandwidth against the lane (%) | at most 10 | 1.4 | 1.3 | 1.1 | 1.4 | model against extracted, `model` |
+
+The outputs are valid once the DC loop has settled, which the `startup` bench allows 100 us after the supply ramp. The bias start-up time above is the bias generator's alone.
 
 The noise rows integrate the output noise of `.noise` and divide it by the transimpedance at 100 MHz. The 5 GHz figure is the specification's row. The whole-band figure runs to the end of a sweep past 20 GHz, because the decision circuit sees the whole band, and it sets the sensitivity below.
 

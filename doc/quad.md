@@ -63,8 +63,8 @@ Every figure below is from `signoff sim signoff/apptia_quad.toml BENCH --corner 
 
 The extracted rows come from `make quad-drawn` on the lane as it now stands. Every corner's operating point converged, ss_hot included, where a run on an earlier drawing had needed ngspice's transient fallback and gave no figure. For comparison, the single lane (`signoff run signoff/apptia.toml`) opens 94.8, 87.2, 81.2 and 96.9 % extracted, with 6.8, 16.4, 16.2 and 1.5 ps of jitter. The aggressors cost the victim at most 2.6 points of opening extracted (ss_hot), and 1.0 ps of jitter at most (tt). The supply reaches lane 2 about 27 mV low (1.173 V across it at tt, extracted), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
 
-Since the gain moved from the core's R1 to pa_stage2, the coupling near 0.5 MHz is about 9 dB higher against the victim's own transimpedance than before (-50.9 dB at ss_hot on the schematics, against -59.4 dB), still far under the victim's signal: three aggressors of 400 uA pp in the worst alignment move its output by at most 3 x 0.4 mA x 2.0 ohm = 2.4 mV, about 3 % of its 72 mV swing at ss_hot.
+Since the gain moved from the core's R1 to pa_stage2, the coupling near 0.5 GHz, inside the victim's band, is about 9 dB higher against the victim's own transimpedance than before (-50.9 dB at ss_hot on the schematics, against -59.4 dB), still far under the victim's signal: three aggressors of 400 uA pp in the worst alignment move its output by at most 3 x 0.4 mA x 2.0 ohm = 2.4 mV, about 3 % of its 72 mV swing at ss_hot.
 
-Most of the remaining coupling peaks near 0.5 MHz, below the victim's band, where the DC loops and the 80 MHz pd_bias corner let some photocurrent return through the supply. The three aggressors couple within 0.4 dB of each other.
+The remaining coupling peaks near 0.5 GHz, inside the victim's band. No run of the project separates the paths it takes. The three aggressors couple within 0.4 dB of each other.
 
 An eye run of the four lanes takes 3 minutes for all four corners at once on the schematics, and 11 minutes a corner alone extracted (ngspice's KLU solver, which made the extracted run 1.5 times faster than the default), over 30 minutes with the four extracted corners at once.
