@@ -21,7 +21,7 @@ xm2 outp inn tail vss sg13_lv_nmos w=27.5u l=0.13u ng=11
 * cross capacitors
 * 41 fF, 3.4 times the pair's 12 fF of Cgd (op at tt). The stage 1 outputs see a negative
 * capacitance that takes back part of this pair's Cgs as well as its Miller part, while each
-* output carries about half the capacitor. 43 fF gave 5.06 GHz at ss, 85 C against 5.04 GHz
+* output carries about half the capacitor. 43 fF gave 5.04 GHz at ss, 85 C against 5.02 GHz
 * here, but took the jitter at ss, 0 C from 16.4 to 17.1 ps.
 xcnp inp outp cap_cmim w=5.15u l=5.15u
 xcnn inn outn cap_cmim w=5.15u l=5.15u

@@ -16,7 +16,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - At the first levels M1 sat at gm/ID 13.7 and 122 um, whose Cgd pulled the core output pole to 3.7 GHz.
      - high
      - M2, M3 and the post-amplifier near gm/ID 6 to 8, M1 near 10, every pole budgeted from the gm/ID tables with Miller parts.
-     - ``op`` prints gm/ID of M1 to M4 (9.7, 8.5, 6.6, 14.1 at tt, 0 C). ``ac`` bandwidth 6.40 GHz at tt, 5.04 GHz at ss_hot, extracted (met since the gain moved to pa_stage2, DR40, and into the plain next-stage copy since DR50).
+     - ``op`` prints gm/ID of M1 to M4 (9.7, 8.5, 6.6, 14.1 at tt, 0 C). ``ac`` bandwidth 6.39 GHz at tt, 5.02 GHz at ss_hot, extracted (met since the gain moved to pa_stage2, DR40, and into the plain next-stage copy since DR50).
    * - DR2
      - A post-amplifier stage at 1 mA and gain 1.6 self-loads to a 9.2 GHz pole.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - Writing the model's input as gm1(1 + A2A3) puts the input pole in the right half-plane.
      - medium
      - The model uses (gm1 + s Cgs1)(1 - A2(s)A3(s)) + gm2 + s Cin with signed gains, A2 positive and A3 negative, each with its own pole.
-     - ``tests/test_model.py``: at A3 = 0 the input is 1/(gm1 + gm2), in the equations and in the compiled model. ``model`` row ``model_agreement``: 1.4 % at tt, 1.4 % at ff_cold.
+     - ``tests/test_model.py``: at A3 = 0 the input is 1/(gm1 + gm2), in the equations and in the compiled model. ``model`` row ``model_agreement``: 1.5 % at tt, 1.3 % at ff_cold.
    * - DR10
      - The replica holds a full M1-M3 loop that no bench probed.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The noise budget left out the Miller part of the input capacitance and the noise of nodes x and y.
      - medium
      - Noise budgeted with the real input capacitance and the x and y terms, R3 at 283 Ohm. The drawn core's devices are renamed in its extracted netlist, so contributions are printed by block.
-     - ``noise`` 2.60 uA at tt, 2.70 uA at ss_hot, with contributions printed by block.
+     - ``noise`` 2.59 uA at tt, 2.70 uA at ss_hot, with contributions printed by block.
    * - DR12
      - The locked configuration is of kind models, whose checks hold no DRC, LVS or extraction.
      - medium
@@ -101,12 +101,12 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The eye's settled swing was taken at the last bit of the longest run, where the next edge already pulls it: 98 % against 73 % at ss_cold.
      - high
      - The settled levels come from bits whose neighbours on both sides equal them.
-     - Measurement test ``test_late_sample_does_not_shrink_the_swing``. ``eye`` opening 81.2 % at ss_hot, 87.2 % at ss_cold, 94.8 % at tt, extracted.
+     - Measurement test ``test_late_sample_does_not_shrink_the_swing``. ``eye`` opening 80.8 % at ss_hot, 87.1 % at ss_cold, 94.5 % at tt, extracted.
    * - DR19
      - The noise row integrates only to 5 GHz, while the decision circuit sees the whole band: 2.77 uA at tt and 3.18 uA at ff_cold over the whole band.
      - high
      - The locked row keeps its band. ``in_whole_rms_ua`` integrates the output noise swept to 40 GHz over the same transimpedance, with a stretch row of 3 uA.
-     - ``noise`` row ``noise_whole_band`` (stretch): 3.36 uA at tt, 3.66 uA at ff_cold (missed at every corner but ss_cold, stretch).
+     - ``noise`` row ``noise_whole_band`` (stretch): 3.35 uA at tt, 3.65 uA at ff_cold (missed at every corner but ss_cold, stretch).
    * - DR20
      - Without its start-up device the held multiplier leaves the zero state by leakage in 34 us at tt, so the start-up row caught the fault only at ss_cold.
      - high
@@ -131,7 +131,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - vo follows the supply through R1 while ref was filtered to ground, so a supply ripple became differential signal.
      - high
      - The replica's filter returns to a node that follows vdd through an R and C like vo's.
-     - ``psrr`` row ``supply_rejection`` (0.5 V/V): 0.94 V/V at tt, 1.28 V/V at ff_cold, open with three attempts.
+     - ``psrr`` row ``supply_rejection`` (0.5 V/V): 0.93 V/V at tt, 1.27 V/V at ff_cold, open with three attempts.
    * - DR25
      - At ss, 85 C and 1 mA of photocurrent the 16-finger sink needs 0.69 V of gate, and the OTA's output cascode PC2 kept 5 mV of Vds past its Vdsat there.
      - medium
@@ -156,12 +156,12 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The supply-tracking node was claimed to match vo's time constant without a figure.
      - low
      - Its capacitor was chosen by sweeping it from 6 to 12 um at tt, ss_hot and ff_cold (8.5 um best).
-     - ``psrr`` at every corner: 0.94 V/V at tt, 1.28 V/V at ff_cold (swept again after DR40, 8.5 um still best).
+     - ``psrr`` at every corner: 0.93 V/V at tt, 1.27 V/V at ff_cold (swept again after DR40, 8.5 um still best).
    * - DR30
      - M4 at gm/ID 13 adds to the noise, and the plan gave no noise budget.
      - low
      - Noise is printed by block at every corner.
-     - ``noise`` row ``noise``: 2.60 uA at tt and 2.55 uA at ff_cold.
+     - ``noise`` row ``noise``: 2.59 uA at tt and 2.55 uA at ff_cold.
    * - DR31
      - The divider was said to sit 0.58 of the way up, which holds only from x; from xq it is 0.64.
      - low
@@ -171,7 +171,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The model's agreement figure was read as a signed difference, so a model at 3.5 GHz against the lane's 4.4 GHz would read -20 % and pass a lone maximum.
      - high
      - ``bw_error_pct`` is the absolute difference over the lane's bandwidth.
-     - ``tests/test_model.py``: a model 10 % above and 10 % below the lane both give 10 %. ``model`` row ``model_agreement``: 1.4 % at tt, 1.4 % at ff_cold.
+     - ``tests/test_model.py``: a model 10 % above and 10 % below the lane both give 10 %. ``model`` row ``model_agreement``: 1.5 % at tt, 1.3 % at ff_cold.
    * - DR33
      - Cin taken as the rest of the input susceptance soaks up the booster fit's error, and a bandwidth row cannot see peaking: at a fixed natural frequency 1.3 and 1.7 dB of peaking differ by 2.7 % in bandwidth.
      - medium
@@ -201,17 +201,17 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - An array judged on schematics passes a lane whose drawn eye was 18 points lower (80 % against 62 % at ss_hot, before DR40).
      - medium
      - ``quad/apptia_quad_drawn.toml`` runs the same benches with cgff_core and pa_stage1 extracted in every lane and load, outside CI, because a corner takes 11 minutes alone and over 30 with four corners at once.
-     - ``make quad-drawn``, recorded in ``doc/quad.md``: 0 bit errors at every corner, 78.6 % at ss_hot and 85.2 % at ss_cold.
+     - ``make quad-drawn``, recorded in ``doc/quad.md``: 0 bit errors at every corner, 77.9 % at ss_hot and 84.9 % at ss_cold.
    * - DR39
      - pa_stage1 is driven from one side (inn on the replica's filtered level), so its cross capacitors added capacitance at vo and outn. Removing them raised the schematic lane from 5.00 to 5.24 GHz at ss_hot, and the cell's comment claimed the opposite.
      - high
      - Stage 1 has no cross capacitors. The next-stage copy kept 25 fF in ``benches/lane_load.sp`` until DR50.
-     - ``ac`` at every corner: 5.04 GHz at ss_hot extracted, into the next-stage copy as it ships (DR50). Without cross capacitors in the next-stage copy as well the schematic lane fell to 4.70 GHz (``doc/failure_notes.md``).
+     - ``ac`` at every corner: 5.02 GHz at ss_hot extracted, into the next-stage copy as it ships (DR50). Without cross capacitors in the next-stage copy as well the schematic lane fell to 4.70 GHz (``doc/failure_notes.md``).
    * - DR40
      - Gain sat in R1, where it cost the most bandwidth (0.19 GHz for R1 10 % lower against 0.05 to 0.07 GHz for a stage's loads), and the lane stopped at 4.42 GHz at ss_hot extracted.
      - high
      - R1 272 Ohm, I1 a fifth higher with M1 in 18 fingers and M4 in 54 units, stage 1 at three quarters, stage 2 at 2.4 mA with 291 Ohm loads. R2 at 1.1 kohm trims the booster at ff_cold.
-     - ``ac`` row ``bandwidth``: 5.36, 5.04, 6.40 and 7.57 GHz (ss_cold, ss_hot, tt, ff_cold), 57.4 dBOhm at ss_hot. ``loop`` at ff_cold: 52.0 deg. ``doc/attempts/bandwidth.md``, attempts 4 to 6.
+     - ``ac`` row ``bandwidth``: 5.35, 5.02, 6.39 and 7.55 GHz (ss_cold, ss_hot, tt, ff_cold), 57.4 dBOhm at ss_hot. ``loop`` at ff_cold: 52.0 deg. ``doc/attempts/bandwidth.md``, attempts 4 to 6.
    * - DR41
      - The lower R1 turns the same output offset into more input current, and with M4 at four replicas' worth the dark sink kept 8.5 uA at ss_cold (mean less 3 sigma).
      - medium
@@ -221,7 +221,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - With the gain moved, the model peaked 0.61 dB over the lane at tt and 0.72 dB at ff_cold, because M1's drain current departs from gm1 + s C1 near 4 GHz.
      - medium
      - The vo section is fitted to vo per unit of the modelled drive.
-     - ``model`` row ``model_peaking``: -0.22 dB at tt, -0.45 dB at ff_cold.
+     - ``model`` row ``model_peaking``: -0.24 dB at tt, -0.45 dB at ff_cold.
    * - DR43
      - Single vias and narrow straps carried 0.7 to 1.2 mA against the kit's 0.4 mA a via (pa_stage1's load drops, cgff_core's M3 source) and the core's vss rail about 2.8 mA against 3.2 mA at ff_cold.
      - high
@@ -230,13 +230,13 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
    * - DR44
      - M1's 8.9 um and M4's 31 um gate bars were contacted at one end (about 100 Ohm for M1, +0.7 dB of peaking at ff_cold in a block run), which a capacitance-only extraction never sees.
      - high
-     - Every finger of M1 to M3 is contacted beside its drain under a Metal1 strap, and Mp2's and M4's bars are contacted at both ends.
-     - No simulation covers it, because extraction is capacitance only. The drawing is read in ``layout/cgff_core.py`` and matched by LVS.
+     - Every finger of M1 to M3 is contacted beside its drain under a Metal1 strap. Mp2's and M4's bars, first contacted at both ends only, are contacted beside every drain and joined in Metal2.
+     - Extraction is capacitance only, so ``layout/cgff_core.py`` prints each gate's resistance with gm Rg (0.02 for M4, 2.4 with its bar fed at its ends). That 88 Ohm, put in series with M4's gate by hand, took the schematic ``noise`` at ff_cold from 2.52 to 3.16 uA.
    * - DR45
      - One ptap row under M4, no guard ring around M1 to M3, and no tap within 12.6 um of the pa_stage1 pair.
      - medium
      - A ptap ring around M1 to M3, 2 um from their gate straps, and taps 0.5 um from each end of the pa_stage1 pair.
-     - DRC and LVS in ``signoff run signoff/cgff_core.toml`` and ``signoff/pa_stage1.toml``. ``core_block`` 5.95 GHz at ss_hot drawn.
+     - DRC and LVS in ``signoff run signoff/cgff_core.toml`` and ``signoff/pa_stage1.toml``. ``core_block`` 5.94 GHz at ss_hot drawn.
    * - DR46
      - pa_stage1's shorted dummies carried the tail's diffusion a second time (58 um2 and 740 um) in the extracted netlist.
      - medium
@@ -246,7 +246,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - Wiring added 33 fF at ``in`` (4 fF of it to vo), 10 fF at vo and at x, and 5.5 fF at each stage 1 output, and the drawings cost 11.7 % at ss_hot.
      - high
      - Drain metal only at the end that meets its bar, g1 and vy brought out between R3 and M1, stage 1's rails in Metal2 with each input beside the output that moves with it.
-     - Extracted wiring: ``in`` 20.8, vo 3.7, x 7.8, outputs 3.4 and 3.6 fF. The drawings cost 9.8 % at ss_hot (``doc/architecture.md``, section Bandwidth).
+     - Extracted wiring: ``in`` 21.0, vo 3.7, x 7.9, stage 1 outputs 3.1 and 3.2 fF. The drawings cost 7.4 % at ss_hot (``doc/architecture.md``, section Bandwidth).
    * - DR48
      - README's dark-sink row quoted mean plus 3 sigma as mean less 3 sigma, and the datasheet labelled its slow and fast power as schematic ``power`` runs while the figures were the extracted eye's.
      - medium
@@ -256,14 +256,14 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - The next-stage copy kept 25 fF cross capacitors when stage 1, which it copies, shrank to 13.6 um a side. Against the new pair's 6 fF Cgd they left its differential input about -4 fF, a load lighter than any real stage, and the lane read 5.17 GHz at ss_hot.
      - high
      - 18 fF at first, three times the new Cgd, and none since DR50.
-     - ``ac`` row ``bandwidth``: 5.04 GHz at ss_hot, extracted, into the copy as it ships.
+     - ``ac`` row ``bandwidth``: 5.02 GHz at ss_hot, extracted, into the copy as it ships.
    * - DR50
      - The next-stage copy kept 18 fF cross capacitors that pa_stage1 lacks. Into the copy as shipped the lane gave 4.78 GHz at ss_hot.
      - high
      - Plain copy, lane mended (attempt 6).
-     - ``ac`` row ``bandwidth``: 5.04 GHz at ss_hot, extracted.
+     - ``ac`` row ``bandwidth``: 5.02 GHz at ss_hot, extracted.
    * - DR51
      - The datasheet let 0.5 mA rows stand for 1 mA, quoted the closed loop's sink for the open loop, and put the array's coupling below its band.
      - medium
      - Documents corrected.
-     - ``ac`` at 1 mA, by hand: 4.97 GHz ss_hot, 1.56 dB ff_cold.
+     - ``ac`` at 1 mA, by hand: 4.95 GHz ss_hot, 1.56 dB ff_cold.

@@ -212,18 +212,22 @@ def gate_strap(dev):
     return rect("Metal1", drains[0].left - 0.05, y - 0.1, drains[-1].right + 0.05, y + 0.1)
 
 
-def gate_ends(dev, side):
-    # poly bar along one side, contacted at both ends
+def gate_bar(dev, side):
+    # Poly bar along the side where the drains are trimmed away, contacted at both ends and
+    # beside every drain, with Metal2 joining the contacts over the source strips that cross
+    # the bar in Metal1. Fed only at its ends, the bar gave M4 88 ohm of gate.
     active, gates = dev["active"], dev["gates"]
     sign = -1 if side == "bottom" else 1
     edge = active.bottom if side == "bottom" else active.top
     y = edge + sign * 0.32
     ends = (active.left - 0.45, active.right + 0.45)
     rect("GatPoly", ends[0], edge + sign * 0.16, ends[1], edge + sign * 0.4)
-    for x in ends:
+    for x in list(ends) + [strip.center().x for strip in dev["drains"]]:
         rect("GatPoly", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         rect("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+        rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("Metal2", ends[0] - 0.2, y - 0.2, ends[1] + 0.2, y + 0.2)
     return [(x, y) for x in ends]
 
 
@@ -389,8 +393,8 @@ extend(m4["sources"], Y_RAIL + 0.5, Y_RAIL + 0.5)
 em("vss rail, M3 and M4 to the pin", I3 + I4, metal="Metal2", width=VSS_RAIL)
 label("vss", "Metal2", rail_left, Y_RAIL, rail_left + 1.0, Y_RAIL + VSS_RAIL)
 
-# M4 gate at both ends, joined in Metal4 over the source strips
-ends = gate_ends(m4, "bottom")
+# M4 gate, its bar's ends joined in Metal4 over the source strips as well
+ends = gate_bar(m4, "bottom")
 for x, y in ends:
     pad(x, y, "Metal1", "Metal4", 0.2)
 y_vbn = ends[0][1]
@@ -446,13 +450,13 @@ pad(x_vy, y_vy, "Metal1", "Metal3", 0.2)
 rect("Metal3", x_vy - 0.2, y_strap - 0.2, x_vy + 0.2, y_vy)
 label("vy", "Metal3", x_vy - 0.2, y_strap - 0.2, x_vy + 0.2, y_strap + 0.2)
 
-# Mp2 gate at both ends, the vdd comb over it
-ends = gate_ends(mp2, "top")
+# Mp2 gate, the vdd comb over it
+ends = gate_bar(mp2, "top")
 for x, y in ends:
     pad(x, y, "Metal1", "Metal3", 0.2)
 y_vbp = ends[0][1]
 rect("Metal3", ends[0][0] - 0.2, y_vbp - 0.2, ends[1][0] + 0.2, y_vbp + 0.2)
-y_plate = mp2["active"].top + 0.6
+y_plate = mp2["active"].top + 0.7  # clear of the Metal1 of the gate contacts beside the drains
 extend(mp2["sources"], y_plate, y_plate)
 y_ntap = mp2["active"].top + 1.0
 place("ntap1", mp2["active"].left + 1.0, y_ntap, w=f"{snap(mp2['active'].width() - 2.0):.3f}u", l="1u")
@@ -536,21 +540,15 @@ for row in em_rows:
     print(row)
 
 # Gate resistance, which the capacitance-only extraction leaves out
-# Salicided GatPoly is taken at 7 ohm a square. A finger contacted at one end acts as a third
-# of its resistance, a bar fed at both ends as a twelfth. gm at ff, 0 C, 1.32 V, from the
+# Salicided GatPoly is taken at 7 ohm a square. Every finger is contacted at one end, beside
+# its drain, which acts as a third of its resistance. gm at ff, 0 C, 1.32 V, from the
 # schematic operating point at 0.5 mA.
 POLY_OHM_SQ = 7.0
 GM_FF_MS = {"M1": 11.6, "M2": 8.8, "M3": 6.9, "M4": 27.6, "Mp2": 8.0}
-for name, spec, dev in (("M1", M1, m1), ("M2", M2, m2), ("M3", M3, m3), ("M4", M4, m4), ("Mp2", MP2, mp2)):
+for name, spec in (("M1", M1), ("M2", M2), ("M3", M3), ("M4", M4), ("Mp2", MP2)):
     finger = spec["w"] / spec["ng"]
     r_gate = POLY_OHM_SQ * finger / spec["l"] / 3 / spec["ng"]
-    how = "each finger contacted at one end"
-    if name in ("M4", "Mp2"):
-        # fingers joined by a 0.24 um bar along one side, the bar contacted at its two ends
-        bar = dev["active"].width() + 0.9
-        r_gate += POLY_OHM_SQ * bar / 0.24 / 12
-        how = "fingers on a bar contacted at both ends"
-    print(f"{name} gate: {spec['ng']} fingers of {finger:.2f} um, {how}, "
+    print(f"{name} gate: {spec['ng']} fingers of {finger:.2f} um, each contacted at one end, "
           f"{r_gate:.1f} ohm, gm Rg {GM_FF_MS[name] * 1e-3 * r_gate:.2f} at ff_cold")
 
 layout.write(gds)

@@ -130,7 +130,7 @@ TAIL_BUS_Y = pair_top / 2
 RAIL_METAL = {"outn": "Metal2", "outp": "Metal2", "inp": "Metal2", "inn": "Metal2"}
 PIN_METAL = {"outn": "Metal3", "outp": "Metal5", "inp": "Metal5", "inn": "Metal3"}
 
-# Each load drops onto the middle of its rail, two drains to either side.
+# Each load drops onto the middle of its rail, one drain to either side.
 OUT_WIDTH = width_for(SIDE_MA / 2, "Metal2")
 
 # taps beside the pair, tail straps and the supply strap outside them
@@ -143,12 +143,12 @@ TAIL_STRAP_WIDTH = width_for(TAIL_MA / 2, "Metal3")
 TAIL_BUS_WIDTH = width_for(TAIL_MA / 2, "Metal2")
 SUPPLY_STRAP_WIDTH = width_for(SIDE_MA, "Metal2")
 
-# pair sources to the tail bus, one via a strip
-# The pair's strips and vias were sized for eight 1.7 um fingers a side, 0.22 mA a strip at
-# ff_cold. With four 3.4 um fingers the inner strips carry 0.46 mA, over the via and Metal1
-# limits, and the pair still waits to be restrapped for it.
-for strip in sources:
-    via("Metal1", "Metal2", strip.center().x, TAIL_BUS_Y)
+# pair sources to the tail bus
+# An inner strip serves two fingers, an outer one a single finger. Each half of a strip
+# carries half its current to the bus, so only the vias, two a strip, take it whole.
+FINGER_MA = SIDE_MA / PAIR_NG
+STRIP_MA = 2 * FINGER_MA
+source_vias = [via("Metal1", "Metal2", strip.center().x, TAIL_BUS_Y, STRIP_MA, rows=2) for strip in sources]
 bus_end = strap_x + TAIL_STRAP_WIDTH / 2
 hwire("Metal2", -bus_end, bus_end, TAIL_BUS_Y, TAIL_BUS_WIDTH)  # 0.87 mA at each end
 
@@ -165,13 +165,22 @@ for side in (-1, 1):
     box("Cont", x - 0.08, contact_y - 0.08, x + 0.08, contact_y + 0.08)
     box("Metal1", x - side * 0.08, contact_y - 0.13, side * tap_x, contact_y + 0.13)
 
-# pair drains out to their own rail, one via a strip
+# pair drains out to their own rail
+# A drain strip serves two fingers, more than its 0.16 um of Metal1 carries near its exit, so
+# its Metal1 widens for the last 0.9 um of the active and on out to its rail, where a via
+# array drops it. Over 1 um beside the source strips, the wide lead would need 0.22 um of space.
+LEAD_RUN = 0.9
+bus_clear = max(v.bbox().to_dtype(layout.dbu).height() for v in source_vias) / 2 + 0.21
+assert LEAD_RUN < pair_top / 2 - bus_clear
+drain_lead = width_for(STRIP_MA, "Metal1")
+lead_start_ma = STRIP_MA * (pair_top - LEAD_RUN) / pair_top
+strip_vias = math.ceil(STRIP_MA * HOT / 0.4)
 for strip, device in drains:
     net = DRAIN[device]
     x, y = strip.center().x, OUT_Y[net]
-    edge = pair_top if UP[device] > 0 else 0
-    box("Metal1", strip.left, edge, strip.right, y + UP[device] * 0.2)
-    via("Metal1", RAIL_METAL[net], x, y, SIDE_MA / 4)
+    start = pair_top - LEAD_RUN if UP[device] > 0 else LEAD_RUN
+    vwire("Metal1", x, start, y + UP[device] * 0.2, drain_lead)
+    via("Metal1", RAIL_METAL[net], x, y, STRIP_MA)
 
 # pair gates, a poly bridge across the end of each finger pair with a contact on both fingers
 for index, device in enumerate(pair_order):
@@ -328,12 +337,10 @@ label("Metal2", "vbt", vbt_box)
 label("Metal2", "vss", vss_box)
 
 # Branch currents per strip, at ff_cold with 5 % for 85 C
-# Each inner strip of the pair serves two fingers.
-finger_ma = SIDE_MA / PAIR_NG * HOT
-print("pair drain strips: %.2f mA each, against 0.36 mA in 0.16 um of Metal1 and 0.40 mA in its "
-      "one via to the rail" % (2 * finger_ma))
-print("pair inner source strips: %.2f mA each, against 0.40 mA in its one via to the tail bus"
-      % (2 * finger_ma))
+print("pair drain strips: %.2f mA each, Metal1 %.2f um from where the strip carries %.2f mA, "
+      "%d vias to the rail" % (STRIP_MA * HOT, drain_lead, lead_start_ma * HOT, strip_vias))
+print("pair inner source strips: %.2f mA each, %d vias to the tail bus, the Metal1 at most %.2f mA"
+      % (STRIP_MA * HOT, strip_vias, STRIP_MA * HOT / 2))
 print("tail: %.2f mA each way, Metal2 bus %.2f um and Metal3 straps %.2f um"
       % (TAIL_MA / 2 * HOT, TAIL_BUS_WIDTH, TAIL_STRAP_WIDTH))
 

@@ -36,22 +36,22 @@ The figures below come from `signoff run` on each configuration, at the four loc
 |---|---|---|---|---|---|---|
 | Bit errors, PRBS7 | 0 | 0 | 0 | 0 | 0 | met |
 | Transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.1 | met |
-| -3 dB bandwidth, extracted (GHz) | at least 5 | 6.40 | 5.36 | 5.04 | 7.57 | met |
-| -3 dB bandwidth, stretch (GHz) | at least 7 | 6.40 | 5.36 | 5.04 | 7.57 | stretch |
+| -3 dB bandwidth, extracted (GHz) | at least 5 | 6.39 | 5.35 | 5.02 | 7.55 | met |
+| -3 dB bandwidth, stretch (GHz) | at least 7 | 6.39 | 5.35 | 5.02 | 7.55 | stretch |
 | Peaking (dB) | at most 1.5 | 0.83 | 0.67 | 0.57 | 1.26 | met |
 | Low cutoff (MHz) | at most 1 | 0.15 | 0.10 | 0.06 | 0.29 | met |
-| Input noise, 1 kHz to 5 GHz (uA) | at most 3 | 2.60 | 2.44 | 2.70 | 2.55 | met |
-| Input noise, stretch (uA) | at most 2 | 2.60 | 2.44 | 2.70 | 2.55 | stretch |
-| Booster loop phase margin (deg) | at least 50 | 60.3 | 70.2 | 80.6 | 52.0 | met |
+| Input noise, 1 kHz to 5 GHz (uA) | at most 3 | 2.59 | 2.43 | 2.70 | 2.55 | met |
+| Input noise, stretch (uA) | at most 2 | 2.59 | 2.43 | 2.70 | 2.55 | stretch |
+| Booster loop phase margin (deg) | at least 50 | 60.3 | 70.3 | 80.6 | 52.0 | met |
 | Replica booster phase margin (deg) | at least 50 | 62.7 | 71.6 | 80.7 | 54.6 | met |
 | DC loop phase margin (deg) | at least 50 | 84.7 | 86.2 | 87.4 | 80.9 | met |
 | Start-up, transimpedance after ramp and held dead bias (dBOhm) | at least 57 | 59.8 | 58.7 | 57.6 | 61.2 | met |
-| Eye opening (%) | at least 60 | 94.8 | 87.2 | 81.2 | 96.9 | met |
-| Jitter at the decision threshold (ps) | at most 20 | 6.8 | 16.4 | 16.2 | 1.5 | met |
+| Eye opening (%) | at least 60 | 94.5 | 87.1 | 80.8 | 96.9 | met |
+| Jitter at the decision threshold (ps) | at most 20 | 6.8 | 16.4 | 16.1 | 1.5 | met |
 | Power (mW) | at most 9.5 | 9.26 | | | | met, tt only |
 | Offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -5.5 to 5.8 | | | | met, tt only |
 | Offset, loop open, dark (mV, sigma) | no limit | 49.9 | | | | printed |
-| Model bandwidth against the extracted lane | at most 10 % | 1.4 | 1.3 | 1.1 | 1.4 | met |
+| Model bandwidth against the extracted lane | at most 10 % | 1.5 | 1.2 | 1.2 | 1.3 | met |
 
 The project's own rows:
 
@@ -59,16 +59,16 @@ The project's own rows:
 |---|---|---|---|---|---|---|
 | Offset, loop closed, dark (mV, 3 sigma) | within 10 | -5.6 to 5.8 | | | | met |
 | Dark sink current, mean less 3 sigma (uA) | at least 0 | 92.9 | 42.9 | 61.2 | 141 | met |
-| Whole-band input noise (uA) | at most 3 | 3.36 | 2.86 | 3.14 | 3.66 | stretch |
+| Whole-band input noise (uA) | at most 3 | 3.35 | 2.85 | 3.13 | 3.65 | stretch |
 | Start-up time of the bias (us) | at most 2 | 0.14 | 0.27 | 0.23 | 0.08 | met |
-| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.94 | 0.73 | 0.69 | 1.28 | missed, open |
+| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.93 | 0.72 | 0.69 | 1.27 | missed, open |
 | Post-amplifier gain (dB) | at least 7.5 | 12.3 | 10.3 | 9.4 | 14.4 | met |
 | Booster loop gain, the lesser of 0 and 85 C | 3.6 to 8.5 | 5.3 | 4.4 | 4.4 | 5.6 | met (6.9 at ff_cold, 0 C) |
 | Least headroom margin (mV) | at least 0 | 31.0 | 8.5 | 8.5 | 9.3 | met |
-| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 7.77 | 6.42 | 5.95 | 9.61 | missed, open |
-| Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 9.11 | 8.22 | 8.16 | 9.98 | met |
+| Core bandwidth into pa_stage1, drawn (GHz) | at least 7 | 7.76 | 6.42 | 5.94 | 9.60 | missed, open |
+| Stage 1 bandwidth from the core's R1, drawn (GHz) | at least 8 | 9.06 | 8.17 | 8.11 | 9.93 | met |
 | Model transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.1 | met |
-| Model peaking less the lane's (dB) | within 0.5 | -0.22 | -0.07 | -0.26 | -0.45 | met |
+| Model peaking less the lane's (dB) | within 0.5 | -0.24 | -0.09 | -0.27 | -0.45 | met |
 | Model low cutoff against the lane's (%) | at most 20 | 2.1 | 2.1 | 2.4 | 1.9 | met |
 
 The least headroom margin is the lowest of the eleven headroom rows over both temperatures at each corner (so ss_cold and ss_hot, which differ only in temperature, share it): the OTA's mirror at 0 C at tt and at 1.08 V, and M2 at 85 C at ff_cold. The stage 1 tail keeps 23 mV at 1.08 V and 85 C, and the stage 2 tail 26 mV.
@@ -77,11 +77,11 @@ The input noise is the output noise integrated from 1 kHz to 5 GHz, divided by t
 
 The dark sink row is a 3-sigma row whose limit binds its lower end, so it quotes the mean less 3 sigma (the upper ends are 425, 308, 319 and 578 uA).
 
-Every lane bench loads the outputs with a copy of pa_stage1 as it ships, on its own bias and supply (`benches/lane_load.sp`). The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 6.84 GHz at tt, 5.79 GHz at ss_cold, 5.42 GHz at ss_hot and 8.06 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 6 to 7 %. The bandwidth row holds with 0.8 % to spare at ss_hot (`doc/attempts/bandwidth.md`). The supply rejection stays open (`doc/attempts/supply_rejection.md`). Both drawn cells pass DRC and LVS, and their scripts size their straps and via arrays for the current at ff_cold, except pa_stage1's pair strips, which carry 0.46 mA through one via since the pair went to four fingers a side (listed as `pa1_pair_straps`). Each script prints its devices' effective gate resistance with gm Rg; M4's is 2.4 at ff_cold (listed as `gate_resistance`). cgff_core takes 13,250 um2, most of it decoupling, and pa_stage1 880 um2.
+Every lane bench loads the outputs with a copy of pa_stage1 as it ships, on its own bias and supply (`benches/lane_load.sp`). The lane's bandwidth on the schematics, with no wire loads on the two drawn cells (`signoff sim signoff/apptia.toml ac --schematic`), is 6.84 GHz at tt, 5.79 GHz at ss_cold, 5.42 GHz at ss_hot and 8.06 GHz at ff_cold, so drawing cgff_core and pa_stage1 costs 6 to 8 %. The bandwidth row holds with 0.5 % to spare at ss_hot (`doc/attempts/bandwidth.md`). The supply rejection stays open (`doc/attempts/supply_rejection.md`). Both drawn cells pass DRC and LVS, and their scripts size their straps and via arrays for the current at ff_cold. Each script prints its devices' effective gate resistance with gm Rg at ff_cold, 0.09 at most (`make layout`). cgff_core takes 13,250 um2, most of it decoupling, and pa_stage1 880 um2.
 
 The planted faults are all caught: removing the start-up device (`no_startup`, row `startup_time`), swapping the DC loop OTA's inputs (`ota_inputs_swapped`, 125 bit errors at tt), giving pa_stage2's tail half its fingers (`pa2_tail_halved`, caught by the model's own transimpedance row), and dropping one of pa_stage1's loads onto the other output's rail in its layout script (`pa1_load_to_outn`, LVS).
 
-The four-lane array (`cells/apptia_quad.sp`, `doc/quad.md`) places four lanes at a 250 um pitch, each with `pd_bias`, which decouples its photodiode's cathode to the lane's own ground. With three aggressor lanes at 1 mA and 400 uA peak-to-peak, the victim keeps 0 bit errors, an opening of 88.4 % at worst (ss_hot) and 13.3 ps of jitter at worst (ss_hot) on the schematics (`signoff run signoff/apptia_quad.toml`). With the drawn cells extracted (`make quad-drawn`) it keeps 0 bit errors, 78.6 % and 16.3 ps at ss_hot and 85.2 % and 16.8 ps at ss_cold.
+The four-lane array (`cells/apptia_quad.sp`, `doc/quad.md`) places four lanes at a 250 um pitch, each with `pd_bias`, which decouples its photodiode's cathode to the lane's own ground. With three aggressor lanes at 1 mA and 400 uA peak-to-peak, the victim keeps 0 bit errors, an opening of 88.4 % at worst (ss_hot) and 13.3 ps of jitter at worst (ss_hot) on the schematics (`signoff run signoff/apptia_quad.toml`). With the drawn cells extracted (`make quad-drawn`) it keeps 0 bit errors, 77.9 % and 16.3 ps at ss_hot and 84.9 % and 16.7 ps at ss_cold.
 
 The behavioural model (`model/apptia.va`) takes its parameters from block simulations at each corner in the `model` bench, and `doc/architecture.md` gives its equations. The long runs on it (a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF) are in `doc/model_runs.md`, misses included. The datasheet is `doc/datasheet.md`, with the sensitivity from the whole-band noise.
 

@@ -57,25 +57,25 @@ The booster loop's |A2A3| at 100 MHz runs from 4.4 (ss, 85 C) to 6.9 (ff, 0 C), 
 
 ## Bandwidth
 
-With the core and pa_stage1 extracted the lane gives 5.36 GHz at ss_cold, 5.04 GHz at ss_hot, 6.40 GHz at tt and 7.57 GHz at ff_cold (5.79, 5.42, 6.84 and 8.06 GHz on the schematics), with 57.4 dBOhm at ss_hot, into the copy of pa_stage1 as it ships. doc/attempts/bandwidth.md gives the six attempts.
+With the core and pa_stage1 extracted the lane gives 5.35 GHz at ss_cold, 5.02 GHz at ss_hot, 6.39 GHz at tt and 7.55 GHz at ff_cold (5.79, 5.42, 6.84 and 8.06 GHz on the schematics), with 57.4 dBOhm at ss_hot, into the copy of pa_stage1 as it ships. doc/attempts/bandwidth.md gives the six attempts.
 
-The drawings cost 7.1 % at ss_hot. On the same schematic (5.42 GHz), pa_stage1 drawn alone gives 5.29 GHz and cgff_core drawn alone 5.13 GHz (`signoff sim signoff/apptia.toml ac` with one cell's layout key taken out). The extracted wiring on the signal nets is below, from `signoff run signoff/cgff_core.toml` and `signoff/pa_stage1.toml`, against the first drawings.
+The drawings cost 7.4 % at ss_hot. On the same schematic (5.42 GHz), pa_stage1 drawn alone gives 5.27 GHz and cgff_core drawn alone 5.13 GHz (`signoff sim signoff/apptia.toml ac` with one cell's layout key taken out). The extracted wiring on the signal nets is below, from `signoff run signoff/cgff_core.toml` and `signoff/pa_stage1.toml`, against the first drawings.
 
 | Net | First drawing (fF) | Now (fF) | Largest couplings now (fF) |
 |---|---|---|---|
-| in | 33.3 | 20.8 | vss 12.3, x 3.0, vbn 2.0 |
+| in | 33.3 | 21.0 | vss 11.6, x 3.0, vbn 2.9 |
 | out (vo) | 10.4 | 3.7 | in 1.8, vss 1.3 |
-| x | 10.8 | 7.8 | in 3.0, vss 2.0, vdd 1.9 |
+| x | 10.8 | 7.9 | in 3.0, vss 2.0, vdd 1.8 |
 | vy | | 3.2 | vss 2.6 |
 | g1 | | 3.9 | vss 2.7, in 0.8 |
-| o1p, o1n | 5.4, 5.6 | 2.6, 2.7 | tail 1.5 each |
-| pa_stage1 tail | 71.5 | 53.5 | vss 41.2, vbt 8.4 |
+| o1p, o1n | 5.4, 5.6 | 3.1, 3.2 | tail 1.9 each |
+| pa_stage1 tail | 71.5 | 54.2 | vss 41.2, vbt 8.4 |
 
 Most of what is left is the kit's own source and drain strips and M4's drain diffusion on `in`. The rest of the cost is the extracted netlist's device for every finger, since the kit's model carries the outer fringe capacitance once for each device, which is why the stage 1 pair now uses four 3.4 um fingers a side.
 
 ## Drawing
 
-Both cells are drawn for each branch's current at ff_cold by the kit's limits (0.4 mA a via, 0.3 mA a contact, 1 to 2 mA/um of line), and the core's script prints every strap with its current and limit and stops if one is over, while pa_stage1's sizes its tail straps from their current and prints its pair's strip currents. The pair's strips and vias were sized for eight fingers a side, and with four they carry 0.46 mA against 0.40 mA a via and 0.36 mA of narrow Metal1, which `signoff/pending` lists. Every gate finger of M1 to M3 is contacted beside its drain under a Metal1 strap, and Mp2's and M4's bars are contacted at both ends. Both scripts print each device's effective gate resistance and gm Rg at ff_cold: M4's bar gives 88 Ohm and gm Rg 2.4 (`make layout`), over the 0.1 that a device on the input should keep, and Mp2's 0.20. The rest stay at 0.09 or under. A ptap ring surrounds M1 to M3 at 2 um from their gate straps, and taps sit 0.5 um from each end of the pa_stage1 pair. The pair's dummies are poly lines tied to those taps, because a shorted dummy transistor carried the tail's diffusion a second time in the extracted netlist. cgff_core takes 13,250 um2 and pa_stage1 880 um2.
+Both cells are drawn for each branch's current at ff_cold by the kit's limits (0.4 mA a via, 0.3 mA a contact, 1 to 2 mA/um of line), and the core's script prints every strap with its current and limit and stops if one is over, while pa_stage1's sizes its straps and via arrays from their current and prints the pair's strip currents. Each inner strip of the pair serves two fingers, 0.46 mA at ff_cold: its source takes two vias to the tail bus, and its drain's Metal1 widens to 0.46 um for the last 0.9 um of the active and on to its rail. Every gate finger of M1 to M3 is contacted beside its drain under a Metal1 strap. Mp2's and M4's source strips cross their gate bars, so each bar is contacted beside every drain and the contacts are joined in Metal2. Both scripts print each device's effective gate resistance and gm Rg at ff_cold (`make layout`): 0.02 to 0.03 in the core, 0.09 for the pa_stage1 pair. A ptap ring surrounds M1 to M3 at 2 um from their gate straps, and taps sit 0.5 um from each end of the pa_stage1 pair. The pair's dummies are poly lines tied to those taps, because a shorted dummy transistor carried the tail's diffusion a second time in the extracted netlist. cgff_core takes 13,250 um2 and pa_stage1 880 um2.
 
 ## Behavioural model
 

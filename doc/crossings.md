@@ -30,24 +30,24 @@ The lane's shortest benches at the crossings that the specification's ranges all
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | at least 57 | 54.658 | dBΩ | ss_passives_low | 54.658 | 63.493 | missed on the schematic |
-| -3 dB bandwidth, core extracted | at least 5 | 5.5233 | GHz | ss_passives_low | 5.5233 | 6.6691 | met on the schematic |
-| -3 dB bandwidth, core extracted (stretch) | at least 7 | 5.5233 | GHz | ss_passives_low | 5.5233 | 6.6691 | missed on the schematic (stretch) |
-| Transimpedance peaking above its 100 MHz value | at most 1.5 | 1.2098 | dB | ff_passives_high | 0.5569 | 1.2098 | met on the schematic |
-| Lower -3 dB frequency set by the DC cancellation loop | at most 1 | 0.2507 | MHz | ff_passives_high | 0.06939 | 0.2507 | met on the schematic |
-| Phase margin of the M1-M3 booster loop | at least 50 | 47.535 | deg | ff_passives_high | 47.535 | 97.151 | missed on the schematic |
-| Phase margin of the DC cancellation loop | at least 50 | 81.301 | deg | ff_passives_high | 81.301 | 87.42 | met on the schematic |
-| Phase margin of the replica core's M1-M3 loop | at least 50 | 50.251 | deg | ff_passives_high | 50.251 | 95.385 | met on the schematic |
+| Differential transimpedance at 100 MHz | at least 57 | 54.657 | dBΩ | ss_passives_low | 54.657 | 63.493 | missed on the schematic |
+| -3 dB bandwidth, core extracted | at least 5 | 5.5055 | GHz | ss_passives_low | 5.5055 | 6.6494 | met on the schematic |
+| -3 dB bandwidth, core extracted (stretch) | at least 7 | 5.5055 | GHz | ss_passives_low | 5.5055 | 6.6494 | missed on the schematic (stretch) |
+| Transimpedance peaking above its 100 MHz value | at most 1.5 | 1.2102 | dB | ff_passives_high | 0.55719 | 1.2102 | met on the schematic |
+| Lower -3 dB frequency set by the DC cancellation loop | at most 1 | 0.25068 | MHz | ff_passives_high | 0.069381 | 0.25068 | met on the schematic |
+| Phase margin of the M1-M3 booster loop | at least 50 | 47.553 | deg | ff_passives_high | 47.553 | 97.177 | missed on the schematic |
+| Phase margin of the DC cancellation loop | at least 50 | 81.3 | deg | ff_passives_high | 81.3 | 87.42 | met on the schematic |
+| Phase margin of the replica core's M1-M3 loop | at least 50 | 50.25 | deg | ff_passives_high | 50.25 | 95.384 | met on the schematic |
 
 ## Figures by corner
 
 | Row | Unit | Condition | ff_hot_low | ss_cold_high | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|
-| bandwidth | GHz |  | 6.14833 | 6.36448 | 5.5233 | 6.66907 |
-| bandwidth_stretch | GHz |  | 6.14833 | 6.36448 | 5.5233 | 6.66907 |
+| bandwidth | GHz |  | 6.12776 | 6.35105 | 5.50554 | 6.64944 |
+| bandwidth_stretch | GHz |  | 6.12776 | 6.35105 | 5.50554 | 6.64944 |
 | booster_gain |  | temp=0 | 5.3706 | 6.97502 | 4.14359 | 7.68643 |
 | booster_gain |  | temp=85 | 4.63225 | 5.91404 | 3.59974 | 6.18451 |
-| dc_loop_margin | deg |  | 85.8659 | 84.0708 | 87.4204 | 81.3006 |
+| dc_loop_margin | deg |  | 85.8658 | 84.0707 | 87.4204 | 81.3004 |
 | headroom_ctl_1ma | mV | temp=0 | 182.923 | 342.405 | 81.5338 | 444.168 |
 | headroom_ctl_1ma | mV | temp=85 | 116.497 | 277.66 | 8.54354 | 384.727 |
 | headroom_in | mV | temp=0 | 55.2514 | 153.066 | 12.6743 | 194.294 |
@@ -68,9 +68,9 @@ The lane's shortest benches at the crossings that the specification's ranges all
 | headroom_out | mV | temp=85 | 333.033 | 517.652 | 354.162 | 491.937 |
 | headroom_vo | mV | temp=0 | 23.5277 | 195.339 | 4.59017 | 211.205 |
 | headroom_vo | mV | temp=85 | -0.841596 | 166.565 | -21.0891 | 184.577 |
-| low_cutoff | MHz |  | 0.111481 | 0.170947 | 0.0693895 | 0.250695 |
-| peaking | dB |  | 0.698872 | 1.16892 | 0.556905 | 1.2098 |
-| phase_margin | deg |  | 76.8141 | 50.8876 | 97.1511 | 47.5355 |
-| phase_margin_replica | deg |  | 77.7937 | 53.8156 | 95.3851 | 50.251 |
+| low_cutoff | MHz |  | 0.111468 | 0.170933 | 0.0693806 | 0.250676 |
+| peaking | dB |  | 0.699485 | 1.14625 | 0.557187 | 1.21021 |
+| phase_margin | deg |  | 76.84 | 50.9031 | 97.1774 | 47.5528 |
+| phase_margin_replica | deg |  | 77.7923 | 53.8147 | 95.3836 | 50.2501 |
 | post_amplifier_gain | dB |  | 10.9991 | 13.0029 | 8.67913 | 15.0165 |
-| transimpedance | dBΩ |  | 57.2603 | 61.4491 | 54.658 | 63.4935 |
+| transimpedance | dBΩ |  | 57.2597 | 61.4487 | 54.6574 | 63.4931 |

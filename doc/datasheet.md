@@ -53,29 +53,29 @@ The characteristics below are held at four corners: tt (1.2 V, 27 C), ss_cold (1
 
 ## Characteristics
 
-Every figure is at 0.5 mA of average photocurrent with the DC loop closed. Unless the table says otherwise, it comes from `signoff run signoff/apptia.toml` with cgff_core and pa_stage1 extracted (capacitance only) and the other blocks on their schematics with estimated wire loads. At 1 mA the bandwidth falls under 5 GHz at ss_hot (4.97 GHz), and the DC loop's hump near 2 MHz takes the peaking over 1.5 dB at ff_cold (1.56 dB). These two figures are the extracted `ac` decks of `signoff sim signoff/apptia.toml ac --corner ss_hot` and `--corner ff_cold`, rerun by hand with the photocurrent at 1 mA.
+Every figure is at 0.5 mA of average photocurrent with the DC loop closed. Unless the table says otherwise, it comes from `signoff run signoff/apptia.toml` with cgff_core and pa_stage1 extracted (capacitance only) and the other blocks on their schematics with estimated wire loads. At 1 mA the bandwidth falls under 5 GHz at ss_hot (4.95 GHz), and the DC loop's hump near 2 MHz takes the peaking over 1.5 dB at ff_cold (1.56 dB). These two figures are the extracted `ac` decks of `signoff sim signoff/apptia.toml ac --corner ss_hot` and `--corner ff_cold`, rerun by hand with the photocurrent at 1 mA.
 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | Transimpedance at 100 MHz (dBOhm) | at least 57 | 59.7 | 58.6 | 57.4 | 61.1 | extracted, `ac` |
-| -3 dB bandwidth (GHz) | at least 5 | 6.40 | 5.36 | 5.04 | 7.57 | extracted, `ac` |
+| -3 dB bandwidth (GHz) | at least 5 | 6.39 | 5.35 | 5.02 | 7.55 | extracted, `ac` |
 | -3 dB bandwidth (GHz) | | 6.84 | 5.79 | 5.42 | 8.06 | schematic, `ac --schematic` |
 | Peaking (dB) | at most 1.5 | 0.83 | 0.67 | 0.57 | 1.26 | extracted, `ac` |
 | Low cutoff (MHz) | at most 1 | 0.15 | 0.10 | 0.06 | 0.29 | extracted, `ac` |
-| Input noise, 1 kHz to 5 GHz (uA rms) | at most 3 | 2.60 | 2.44 | 2.70 | 2.55 | extracted, `noise` |
-| Input noise, whole band (uA rms) | | 3.36 | 2.86 | 3.14 | 3.66 | extracted, `noise` |
-| PRBS7 eye opening (%) | at least 60 | 94.8 | 87.2 | 81.2 | 96.9 | extracted, `eye` |
-| Peak-to-peak jitter (ps) | at most 20 | 6.8 | 16.4 | 16.2 | 1.5 | extracted, `eye` |
+| Input noise, 1 kHz to 5 GHz (uA rms) | at most 3 | 2.59 | 2.43 | 2.70 | 2.55 | extracted, `noise` |
+| Input noise, whole band (uA rms) | | 3.35 | 2.85 | 3.13 | 3.65 | extracted, `noise` |
+| PRBS7 eye opening (%) | at least 60 | 94.5 | 87.1 | 80.8 | 96.9 | extracted, `eye` |
+| Peak-to-peak jitter (ps) | at most 20 | 6.8 | 16.4 | 16.1 | 1.5 | extracted, `eye` |
 | Bit errors, 246 judged bits | 0 | 0 | 0 | 0 | 0 | extracted, `eye` |
 | Power (mW) | at most 9.5 at tt | 9.26 | 5.74 | 6.23 | 13.9 | extracted, `eye` |
-| Booster loop phase margin (deg) | at least 50 | 60.3 | 70.2 | 80.6 | 52.0 | extracted, `loop` |
+| Booster loop phase margin (deg) | at least 50 | 60.3 | 70.3 | 80.6 | 52.0 | extracted, `loop` |
 | Replica booster phase margin (deg) | at least 50 | 62.7 | 71.6 | 80.7 | 54.6 | extracted, `loop` |
 | DC loop phase margin (deg) | at least 50 | 84.7 | 86.2 | 87.4 | 80.9 | extracted, `dcloop` |
 | Bias start-up time (us) | at most 2 | 0.14 | 0.27 | 0.23 | 0.08 | extracted, `startup` |
-| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.94 | 0.73 | 0.69 | 1.28 | extracted, `psrr` (missed) |
+| Supply rejection, 1 MHz to 10 GHz (V/V) | at most 0.5 | 0.93 | 0.72 | 0.69 | 1.27 | extracted, `psrr` (missed) |
 | Output offset, loop closed, 0.5 mA (mV, 3 sigma) | within 10 | -5.5 to 5.8 | | | | extracted, `offset`, 30 samples |
 | Output offset, loop closed, dark (mV, 3 sigma) | within 10 | -5.6 to 5.8 | | | | extracted, `offset`, 30 samples |
-| Model bandwidth against the lane (%) | at most 10 | 1.4 | 1.3 | 1.1 | 1.4 | model against extracted, `model` |
+| Model bandwidth against the lane (%) | at most 10 | 1.5 | 1.2 | 1.2 | 1.3 | model against extracted, `model` |
 
 The outputs are valid once the DC loop has settled, which the `startup` bench allows 100 us after the supply ramp. The bias start-up time above is the bias generator's alone.
 
@@ -95,10 +95,10 @@ We take the whole-band noise of the `noise` bench (extracted, `signoff run signo
 
 | Corner | Whole-band noise (uA rms) | OMA (uW) | OMA (dBm) | Average power at 6 dB (uW) | Average power (dBm) |
 |---|---|---|---|---|---|
-| tt | 3.36 | 94.1 | -10.3 | 78.6 | -11.0 |
-| ss_cold | 2.86 | 80.1 | -11.0 | 66.9 | -11.7 |
-| ss_hot | 3.14 | 87.9 | -10.6 | 73.5 | -11.3 |
-| ff_cold | 3.66 | 102.5 | -9.9 | 85.6 | -10.7 |
+| tt | 3.35 | 93.8 | -10.3 | 78.4 | -11.1 |
+| ss_cold | 2.85 | 79.8 | -11.0 | 66.7 | -11.8 |
+| ss_hot | 3.13 | 87.6 | -10.6 | 73.2 | -11.4 |
+| ff_cold | 3.65 | 102.1 | -9.9 | 85.3 | -10.7 |
 
 These figures hold the lane's own noise only. The limiting amplifier's noise and the eye closure from the lane's own response (opening 81 % at ss_hot) both add to the power a link needs.
 
@@ -115,13 +115,13 @@ The photodiode's anode goes to `in`. Its cathode must return to the same lane's 
 | Victim bit errors | 0 | 0 | 0 | 0 | 0 | schematic, `crosstalk_eye` |
 | Victim eye opening (%) | at least 60 | 95.4 | 92.4 | 88.4 | 96.8 | schematic, `crosstalk_eye` |
 | Victim jitter (ps) | at most 20 | 5.3 | 12.7 | 13.3 | 1.5 | schematic, `crosstalk_eye` |
-| Victim eye opening (%) | at least 60 | 94.5 | 85.2 | 78.6 | 96.2 | extracted, `make quad-drawn` |
+| Victim eye opening (%) | at least 60 | 94.0 | 84.9 | 77.9 | 96.2 | extracted, `make quad-drawn` |
 | Largest coupling under the victim's transimpedance (dB) | | 54.4 | 52.2 | 50.9 | 57.6 | schematic, `crosstalk_ac` |
 | Power of four lanes (mW) | | 40.4 | 26.3 | 28.2 | 58.7 | schematic, `crosstalk_eye` |
 
 ## Behavioural model
 
-`model/apptia.va` is the lane's small-signal equations, compiled with OpenVAF, with its parameters taken from block simulations at each corner by the `model` bench (`doc/architecture.md`, section Behavioural model). Its bandwidth agrees with the extracted lane within 1.5 % at every corner, its peaking within 0.45 dB and its low cutoff within 2.4 %. The long runs on it, a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF, are in `doc/model_runs.md`, misses included.
+`model/apptia.va` is the lane's small-signal equations, compiled with OpenVAF, with its parameters taken from block simulations at each corner by the `model` bench (`doc/architecture.md`, section Behavioural model). Its bandwidth agrees with the extracted lane within 1.5 % at every corner, its peaking within 0.46 dB and its low cutoff within 2.4 %. The long runs on it, a PRBS15 eye at every corner and the photodiode sweep from 200 to 500 fF, are in `doc/model_runs.md`, misses included.
 
 ## Plots
 

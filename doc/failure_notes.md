@@ -180,7 +180,7 @@ The long-run script's first ac of the extracted lane ran ngspice with no start-u
 
 ## Array closed by its photodiodes' return
 
-The first four-lane array left each photodiode's cathode on a bias on the board. Every aggressor's signal current then returned through the one ground bond wire, the chip's ground moved 46 to 68 mV pp against the board, and the bounce reached the victim's input through its own 220 fF (`signoff sim signoff/apptia_quad.toml crosstalk_eye`, schematic): 20 bit errors at tt, 65 at ff_cold, 99 ps of jitter at every corner. `pd_bias` beside each lane now decouples its cathode to the lane's own ground, and the victim keeps 0 bit errors and 78.6 % at worst.
+The first four-lane array left each photodiode's cathode on a bias on the board. Every aggressor's signal current then returned through the one ground bond wire, the chip's ground moved 46 to 68 mV pp against the board, and the bounce reached the victim's input through its own 220 fF (`signoff sim signoff/apptia_quad.toml crosstalk_eye`, schematic): 20 bit errors at tt, 65 at ff_cold, 99 ps of jitter at every corner. `pd_bias` beside each lane now decouples its cathode to the lane's own ground, and the victim keeps 0 bit errors and 77.9 % at worst (extracted, `make quad-drawn`).
 
 ## Four-lane operating point
 
@@ -233,7 +233,7 @@ The next-stage copy was pa_stage1 with 25 fF cross capacitors, sized when its pa
 
 ## Next-stage copy lighter than the cell it copies
 
-The outputs must drive a transistor copy of the post-amplifier's input stage, and pa_stage1 ships with no cross capacitors. The copy in `benches/lane_load.sp` still wrapped it with two 18 fF capacitors from each input to its in-phase output, which cancelled most of its pair's Miller capacitance. Every lane bench, the model's decks and the array's used that copy, so the bandwidth row was judged into a load lighter than the one the specification names. With the plain copy the extracted lane read 4.78 GHz at ss_hot, 4 % under the row (`signoff sim signoff/apptia.toml ac --corner ss_hot`). The copy is now the cell as it ships, and the post-amplifier was mended (`doc/attempts/bandwidth.md`, attempt 6): stage 2 at a tenth more current with 41 fF cross capacitors, a lower stage 1 load and the stage 1 pair in fewer, wider fingers. The lane reads 5.04 GHz at ss_hot with 57.4 dBOhm (`signoff run signoff/apptia.toml`).
+The outputs must drive a transistor copy of the post-amplifier's input stage, and pa_stage1 ships with no cross capacitors. The copy in `benches/lane_load.sp` still wrapped it with two 18 fF capacitors from each input to its in-phase output, which cancelled most of its pair's Miller capacitance. Every lane bench, the model's decks and the array's used that copy, so the bandwidth row was judged into a load lighter than the one the specification names. With the plain copy the extracted lane read 4.78 GHz at ss_hot, 4 % under the row (`signoff sim signoff/apptia.toml ac --corner ss_hot`). The copy is now the cell as it ships, and the post-amplifier was mended (`doc/attempts/bandwidth.md`, attempt 6): stage 2 at a tenth more current with 41 fF cross capacitors, a lower stage 1 load and the stage 1 pair in fewer, wider fingers. The lane read 5.04 GHz at ss_hot with 57.4 dBOhm after the mend (`signoff run signoff/apptia.toml`).
 
 At ss, 85 C the lane's outputs sit near 0.77 V, about 80 mV under the core's vo, so the copy's tail is 35 mV short of saturation and it runs at 89 % of stage 1's current (an operating point of the extracted `ac` deck at ss_hot). It was 91 % before the mend. A limiting amplifier built from pa_stage1 would need its inputs shifted up or its tail redrawn, and the item is listed in `signoff/pending`.
 
@@ -243,7 +243,7 @@ M1 in eight 4.95 um fingers instead of eighteen of 2.2 um gave the lane 0.1 GHz 
 
 ## Pair straps sized for the old finger count
 
-layout/pa_stage1.py sized the pair's drain vias for a quarter of a side's current and gave each source strip one via, which held for eight 1.7 um fingers a side (0.22 mA a strip at ff_cold). When the pair went to four 3.4 um fingers a side the inner strips came to 0.46 mA, over the kit's 0.40 mA a via and 0.36 mA for 0.16 um of Metal1, and DRC and LVS, which check no current, passed. The script now prints the strip currents from the finger count, and the restrapping is listed as `pa1_pair_straps`.
+layout/pa_stage1.py sized the pair's drain vias for a quarter of a side's current and gave each source strip one via, which held for eight 1.7 um fingers a side (0.22 mA a strip at ff_cold). When the pair went to four 3.4 um fingers a side the inner strips came to 0.46 mA, over the kit's 0.40 mA a via and 0.36 mA for 0.16 um of Metal1, and DRC and LVS, which check no current, passed. Each source strip now takes two vias to the tail bus, and each drain's Metal1 widens to 0.46 um for the last 0.9 um of the active and on to a two-via drop onto its rail, where the strip carries 0.34 mA at most in its narrow part. The script sizes both from the finger count and prints the currents (`make layout`).
 
 ## Model bench lost an echo to an ngspice note
 
@@ -252,3 +252,7 @@ The model bench stopped at tt with "core.sp printed no vo_v": ngspice's note on 
 ## Extracted array at ss_hot
 
 `make quad-drawn` gave no eye figure at ss_hot after the redraw: the operating point of four extracted lanes converged only by ngspice's transient fallback, and the post refuses such a run. With the next-stage copy as it ships and the post-amplifier's present sizes the same run converges at every corner. The cause of the earlier fallback was not found.
+
+## M4's gate fed at the ends of its bar
+
+M4's 54 fingers hung on one poly bar, contacted only at its two ends, because its source strips cross the bar in Metal1 on their way to the vss rail. The bar made 88 Ohm of effective gate resistance, gm Rg 2.4 at ff_cold, and its thermal noise reaches the input as M4's own does, gm squared times 4kTRg. The extraction is capacitance only and never saw it. The `noise` deck of `signoff sim signoff/apptia.toml noise --corner C --schematic`, rerun by hand with 88 Ohm in series with M4's gate, gave 3.02 uA at tt, 2.74 at ss_cold, 2.98 at ss_hot and 3.16 at ff_cold against 2.56, 2.42, 2.70 and 2.52 without it, over the 3 uA limit at tt and ff_cold. Mp2's bar (25.6 Ohm) added 0.05 uA at ff_cold the same way. Both bars are now contacted beside every drain, where the drain metal is trimmed away, and the contacts are joined in Metal2 over the source strips: 0.7 Ohm for M4 and 2.8 Ohm for Mp2, gm Rg 0.02 each (`make layout`). Mp2's source plate moved 0.1 um up to clear the new contacts.

@@ -12,10 +12,10 @@ The PRBS7 columns are the model's own run of the lane's eye bench pattern, for c
 
 | Corner | Opening (%) | Jitter (ps) | Bit errors | Swing (mV) | PRBS7 opening (%) | PRBS7 jitter (ps) | PRBS7 swing (mV) | Misses |
 |---|---|---|---|---|---|---|---|---|
-| tt | 88.8 | 9.8 | 0 | 94.5 | 90.3 | 8.3 | 94.2 | none |
-| ss_cold | 84.5 | 21.0 | 0 | 85.7 | 85.6 | 19.8 | 85.7 | jitter over 20 ps |
-| ss_hot | 77.9 | 19.0 | 0 | 75.5 | 78.6 | 18.2 | 75.5 | none |
-| ff_cold | 89.5 | 4.1 | 0 | 107.2 | 92.7 | 2.1 | 106.7 | none |
+| tt | 89.0 | 9.8 | 0 | 94.6 | 90.5 | 8.4 | 94.3 | none |
+| ss_cold | 84.4 | 21.0 | 0 | 85.8 | 85.5 | 19.8 | 85.8 | jitter over 20 ps |
+| ss_hot | 77.8 | 19.0 | 0 | 75.5 | 78.5 | 18.1 | 75.6 | none |
+| ff_cold | 89.3 | 4.2 | 0 | 107.5 | 92.7 | 2.1 | 106.8 | none |
 
 ## Model against transistors at the ends of the sweep
 
@@ -23,14 +23,14 @@ The lane's ac on transistors (cgff_core and pa_stage1 extracted, with the netlis
 
 | Corner | Photodiode (fF) | Lane bandwidth (GHz) | Model bandwidth (GHz) | Error (%) | Lane peaking (dB) | Model peaking (dB) |
 |---|---|---|---|---|---|---|
-| tt | 200 | 6.42 | 6.34 | 1.2 | 0.83 | 0.56 |
-| tt | 500 | 5.94 | 5.85 | 1.4 | 1.08 | 1.27 |
-| ss_cold | 200 | 5.39 | 5.32 | 1.3 | 0.67 | 0.56 |
-| ss_cold | 500 | 4.98 | 4.93 | 0.9 | 1.04 | 1.07 |
-| ss_hot | 200 | 5.06 | 5.01 | 1.0 | 0.57 | 0.27 |
-| ss_hot | 500 | 4.61 | 4.59 | 0.4 | 0.62 | 0.59 |
-| ff_cold | 200 | 7.58 | 7.49 | 1.2 | 1.26 | 0.80 |
-| ff_cold | 500 | 7.20 | 7.03 | 2.4 | 1.25 | 1.39 |
+| tt | 200 | 6.40 | 6.32 | 1.2 | 0.83 | 0.54 |
+| tt | 500 | 5.93 | 5.84 | 1.4 | 1.06 | 1.25 |
+| ss_cold | 200 | 5.37 | 5.30 | 1.2 | 0.67 | 0.54 |
+| ss_cold | 500 | 4.96 | 4.92 | 0.8 | 1.03 | 1.05 |
+| ss_hot | 200 | 5.05 | 4.99 | 1.0 | 0.57 | 0.26 |
+| ss_hot | 500 | 4.60 | 4.58 | 0.4 | 0.61 | 0.58 |
+| ff_cold | 200 | 7.55 | 7.47 | 1.1 | 1.26 | 0.80 |
+| ff_cold | 500 | 7.19 | 7.01 | 2.4 | 1.25 | 1.36 |
 
 ## Photodiode capacitance
 
@@ -38,31 +38,31 @@ Depletion capacitance from 200 to 500 fF in 50 fF steps, with the 100 fF pad. Tr
 
 | Corner | Photodiode (fF) | Zt (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Opening (%) | Jitter (ps) | Misses |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 59.71 | 6.34 | 0.56 | 90.5 | 7.7 | none |
-| tt | 250 | 59.71 | 6.26 | 0.70 | 89.8 | 9.2 | none |
-| tt | 300 | 59.71 | 6.17 | 0.83 | 89.4 | 11.0 | none |
-| tt | 350 | 59.71 | 6.08 | 0.96 | 89.3 | 12.8 | none |
-| tt | 400 | 59.71 | 6.00 | 1.08 | 90.6 | 15.0 | none |
-| tt | 450 | 59.71 | 5.93 | 1.18 | 91.8 | 17.4 | none |
-| tt | 500 | 59.71 | 5.85 | 1.27 | 93.4 | 19.6 | none |
-| ss_cold | 200 | 58.56 | 5.32 | 0.56 | 86.8 | 18.9 | none |
-| ss_cold | 250 | 58.56 | 5.26 | 0.67 | 83.8 | 21.0 | jitter over 20 ps |
-| ss_cold | 300 | 58.56 | 5.20 | 0.77 | 81.0 | 22.7 | jitter over 20 ps |
-| ss_cold | 350 | 58.56 | 5.14 | 0.86 | 77.2 | 24.1 | jitter over 20 ps |
-| ss_cold | 400 | 58.56 | 5.08 | 0.94 | 74.5 | 25.0 | jitter over 20 ps |
-| ss_cold | 450 | 58.56 | 5.02 | 1.01 | 71.0 | 25.7 | jitter over 20 ps |
-| ss_cold | 500 | 58.56 | 4.93 | 1.07 | 68.2 | 26.2 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 200 | 57.42 | 5.01 | 0.27 | 80.0 | 17.6 | none |
-| ss_hot | 250 | 57.42 | 4.94 | 0.35 | 76.8 | 18.9 | bandwidth under 5 GHz |
-| ss_hot | 300 | 57.42 | 4.86 | 0.41 | 73.8 | 19.9 | bandwidth under 5 GHz |
-| ss_hot | 350 | 57.42 | 4.79 | 0.47 | 71.1 | 20.6 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 400 | 57.42 | 4.72 | 0.52 | 67.7 | 21.1 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 450 | 57.42 | 4.65 | 0.56 | 64.3 | 21.4 | jitter over 20 ps, bandwidth under 5 GHz |
-| ss_hot | 500 | 57.42 | 4.59 | 0.59 | 61.9 | 21.9 | jitter over 20 ps, bandwidth under 5 GHz |
-| ff_cold | 200 | 61.10 | 7.49 | 0.80 | 93.3 | 1.8 | none |
-| ff_cold | 250 | 61.10 | 7.43 | 0.80 | 91.3 | 2.6 | none |
-| ff_cold | 300 | 61.10 | 7.36 | 0.80 | 89.7 | 3.4 | none |
-| ff_cold | 350 | 61.10 | 7.28 | 0.94 | 88.7 | 4.1 | none |
-| ff_cold | 400 | 61.10 | 7.21 | 1.10 | 87.5 | 4.9 | none |
-| ff_cold | 450 | 61.10 | 7.13 | 1.25 | 86.4 | 5.7 | none |
-| ff_cold | 500 | 61.10 | 7.03 | 1.39 | 85.5 | 6.3 | none |
+| tt | 200 | 59.71 | 6.32 | 0.54 | 90.5 | 7.8 | none |
+| tt | 250 | 59.71 | 6.24 | 0.68 | 89.8 | 9.3 | none |
+| tt | 300 | 59.71 | 6.15 | 0.81 | 89.6 | 11.0 | none |
+| tt | 350 | 59.71 | 6.07 | 0.94 | 90.0 | 12.9 | none |
+| tt | 400 | 59.71 | 5.99 | 1.06 | 90.8 | 15.1 | none |
+| tt | 450 | 59.71 | 5.92 | 1.16 | 92.1 | 17.4 | none |
+| tt | 500 | 59.71 | 5.84 | 1.25 | 92.9 | 19.6 | none |
+| ss_cold | 200 | 58.56 | 5.30 | 0.54 | 86.7 | 18.9 | none |
+| ss_cold | 250 | 58.56 | 5.25 | 0.65 | 83.7 | 21.0 | jitter over 20 ps |
+| ss_cold | 300 | 58.56 | 5.19 | 0.75 | 80.9 | 22.7 | jitter over 20 ps |
+| ss_cold | 350 | 58.56 | 5.13 | 0.85 | 77.4 | 24.0 | jitter over 20 ps |
+| ss_cold | 400 | 58.56 | 5.07 | 0.93 | 74.3 | 24.9 | jitter over 20 ps |
+| ss_cold | 450 | 58.56 | 5.01 | 0.99 | 70.9 | 25.6 | jitter over 20 ps |
+| ss_cold | 500 | 58.56 | 4.92 | 1.05 | 67.6 | 26.1 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 200 | 57.42 | 4.99 | 0.26 | 79.7 | 17.6 | bandwidth under 5 GHz |
+| ss_hot | 250 | 57.42 | 4.92 | 0.34 | 76.8 | 18.9 | bandwidth under 5 GHz |
+| ss_hot | 300 | 57.42 | 4.85 | 0.40 | 73.1 | 19.9 | bandwidth under 5 GHz |
+| ss_hot | 350 | 57.42 | 4.78 | 0.46 | 70.5 | 20.5 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 400 | 57.42 | 4.71 | 0.51 | 67.7 | 21.1 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 450 | 57.42 | 4.64 | 0.55 | 64.4 | 21.3 | jitter over 20 ps, bandwidth under 5 GHz |
+| ss_hot | 500 | 57.42 | 4.58 | 0.58 | 61.3 | 21.8 | jitter over 20 ps, bandwidth under 5 GHz |
+| ff_cold | 200 | 61.10 | 7.47 | 0.80 | 93.4 | 1.8 | none |
+| ff_cold | 250 | 61.10 | 7.41 | 0.80 | 91.3 | 2.6 | none |
+| ff_cold | 300 | 61.10 | 7.34 | 0.80 | 89.8 | 3.4 | none |
+| ff_cold | 350 | 61.10 | 7.27 | 0.92 | 88.4 | 4.1 | none |
+| ff_cold | 400 | 61.10 | 7.20 | 1.08 | 87.7 | 4.9 | none |
+| ff_cold | 450 | 61.10 | 7.12 | 1.23 | 86.6 | 5.7 | none |
+| ff_cold | 500 | 61.10 | 7.01 | 1.36 | 85.7 | 6.3 | none |

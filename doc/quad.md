@@ -57,11 +57,11 @@ Every figure below is from `signoff sim signoff/apptia_quad.toml BENCH --corner 
 | Its ratio to lane 2's transimpedance (dB) | printed | -54.4 | -52.2 | -50.9 | -57.6 | schematic |
 | Lane 2's transimpedance at 100 MHz (dBOhm) | printed | 59.4 | 58.2 | 57.0 | 60.7 | schematic |
 | Bit errors, lane 2 | 0 | 0 | 0 | 0 | 0 | extracted |
-| Eye opening, lane 2 (%) | at least 60 | 94.5 | 85.2 | 78.6 | 96.2 | extracted |
-| Jitter, lane 2 (ps) | at most 20 | 7.8 | 16.8 | 16.3 | 2.0 | extracted |
+| Eye opening, lane 2 (%) | at least 60 | 94.0 | 84.9 | 77.9 | 96.2 | extracted |
+| Jitter, lane 2 (ps) | at most 20 | 7.8 | 16.7 | 16.3 | 2.1 | extracted |
 | Ratio of the largest coupling to lane 2's transimpedance (dB) | printed | -55.6 | -53.1 | -51.6 | -59.2 | extracted |
 
-The extracted rows come from `make quad-drawn` on the lane as it now stands. Every corner's operating point converged, ss_hot included, where a run on an earlier drawing had needed ngspice's transient fallback and gave no figure. For comparison, the single lane (`signoff run signoff/apptia.toml`) opens 94.8, 87.2, 81.2 and 96.9 % extracted, with 6.8, 16.4, 16.2 and 1.5 ps of jitter. The aggressors cost the victim at most 2.6 points of opening extracted (ss_hot), and 1.0 ps of jitter at most (tt). The supply reaches lane 2 about 27 mV low (1.173 V across it at tt, extracted), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.3 dB against the single lane's.
+The extracted rows come from `make quad-drawn` on the lane as it now stands. Every corner's operating point converged, ss_hot included, where a run on an earlier drawing had needed ngspice's transient fallback and gave no figure. For comparison, the single lane (`signoff run signoff/apptia.toml`) opens 94.5, 87.1, 80.8 and 96.9 % extracted, with 6.8, 16.4, 16.1 and 1.5 ps of jitter. The aggressors cost the victim at most 2.9 points of opening extracted (ss_hot), and 1.0 ps of jitter at most (tt). The supply reaches lane 2 about 27 mV low (1.173 V across it at tt, extracted), through the wires and rails that carry all four lanes' current, which lowers its transimpedance by 0.4 dB against the single lane's (59.35 against 59.70 dBOhm at tt, extracted `crosstalk_ac` and `ac`).
 
 Since the gain moved from the core's R1 to pa_stage2, the coupling near 0.5 GHz, inside the victim's band, is about 9 dB higher against the victim's own transimpedance than before (-50.9 dB at ss_hot on the schematics, against -59.4 dB), still far under the victim's signal: three aggressors of 400 uA pp in the worst alignment move its output by at most 3 x 0.4 mA x 2.0 ohm = 2.4 mV, about 3 % of its 72 mV swing at ss_hot.
 

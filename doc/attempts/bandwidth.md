@@ -1,6 +1,6 @@
 # bandwidth: -3 dB bandwidth of at least 5 GHz, core extracted, at the worst corner
 
-The row is met, with 5.04 GHz at ss_hot into the next-stage copy as it ships (attempt 6). Every figure below comes from `signoff sim signoff/apptia.toml ac --corner C`, on the schematic with estimated wire loads unless it says extracted (cgff_core and pa_stage1 drawn, capacitance extracted). The rows of attempts 4 to 6 at all four corners are from `signoff run signoff/apptia.toml`. Attempts 1 to 5 drove a next-stage copy with 25 fF, later 18 fF, cross capacitors, a lighter load than the pa_stage1 copy that the specification names.
+The row is met, with 5.02 GHz at ss_hot into the next-stage copy as it ships (attempt 6, 5.04 GHz before the drawn cells' gate bars and pair leads were redrawn, `doc/failure_notes.md`). Every figure below comes from `signoff sim signoff/apptia.toml ac --corner C`, on the schematic with estimated wire loads unless it says extracted (cgff_core and pa_stage1 drawn, capacitance extracted). The rows of attempts 4 to 6 at all four corners are from `signoff run signoff/apptia.toml`. Attempts 1 to 5 drove a next-stage copy with 25 fF, later 18 fF, cross capacitors, a lighter load than the pa_stage1 copy that the specification names.
 
 | Attempt | ss_cold | ss_hot | tt | ff_cold | Transimpedance, worst |
 |---|---|---|---|---|---|

@@ -19,4 +19,4 @@ Moving gain from R1 to pa_stage2 raised the figure to 1.02 V/V at tt, 0.78 at ss
 
 ## Into the next-stage copy as it ships
 
-With the next-stage copy as it ships and the post-amplifier of `doc/attempts/bandwidth.md`, attempt 6, `signoff run signoff/apptia.toml` gives 0.94 V/V at tt, 0.73 at ss_cold, 0.69 at ss_hot and 1.28 at ff_cold. Nothing was changed for the supply rejection itself, and the row stays open.
+With the next-stage copy as it ships and the post-amplifier of `doc/attempts/bandwidth.md`, attempt 6, `signoff run signoff/apptia.toml` gives 0.94 V/V at tt, 0.73 at ss_cold, 0.69 at ss_hot and 1.28 at ff_cold, and 0.93, 0.72, 0.69 and 1.27 since the drawn cells' gate bars and pair leads were redrawn. Nothing was changed for the supply rejection itself, and the row stays open.
